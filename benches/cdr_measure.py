@@ -1,0 +1,121 @@
+"""Figures of a whole-receiver run: bit errors, lock time, period spread, power and sampling position.
+
+The deck writes, with wrdata, the columns named in COLUMNS: the line at the bench source (before its 1 kOhm),
+EN, RCLK, RDATA and LOCK at the pins, and the current drawn from VDD (the 5 uA bias is fed from VDD too).
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from waveform import MeasurementError, crossings, load, mean_over, value_at
+
+COLUMNS = ["din", "en", "rclk", "rdata", "lock", "idd"]
+WINDOW_SYMBOLS = 127
+SETTLE_SYMBOLS = 32
+LEAST_EDGES = 4
+
+
+def symbols(time, din, level, rate):
+    """Boundary times (rising edges) and the bit of each whole symbol (falling edge past mid-symbol is a 1)."""
+    boundaries = crossings(time, din, level, rising=True)
+    falls = crossings(time, din, level, rising=False)
+    if len(boundaries) < 2:
+        raise MeasurementError("the data line has no symbols")
+    spacing = np.diff(boundaries)
+    if abs(np.median(spacing) * rate - 1) > 0.01:
+        raise MeasurementError(f"symbol period {np.median(spacing) * 1e9:.2f} ns does not match {rate / 1e6:g} Mbit/s")
+    bits = []
+    for start, stop in zip(boundaries[:-1], boundaries[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside) != 1:
+            raise MeasurementError(f"symbol at {start * 1e6:.4f} us has {len(inside)} falling edges")
+        bits.append(int(inside[0] - start > (stop - start) / 2))
+    return boundaries, np.array(bits)
+
+
+def measure(columns, rate, vdd):
+    time = columns["time"]
+    level = vdd / 2
+    unit = 1 / rate
+    boundaries, bits = symbols(time, columns["din"], level, rate)
+
+    enable = crossings(time, columns["en"], level, rising=True)
+    if not len(enable):
+        raise MeasurementError("EN never rises")
+    enable = enable[0]
+
+    rises = crossings(time, columns["rclk"], level, rising=True)
+    rises = rises[rises > enable]
+    falls = crossings(time, columns["rclk"], level, rising=False)
+    if len(rises) < LEAST_EDGES:
+        raise MeasurementError(f"RCLK has {len(rises)} rising edges after EN rises: it does not run")
+
+    figures = {"rclk_edges": len(rises)}
+    flag = crossings(time, columns["lock"], level, rising=True)
+    flag = flag[flag > enable]
+    if not len(flag):
+        figures["bit_errors"] = WINDOW_SYMBOLS
+        return figures
+    flag = flag[0]
+    figures["lock_symbols"] = (flag - enable) * rate
+
+    first = int(np.searchsorted(boundaries, flag, side="right")) + SETTLE_SYMBOLS
+    window = range(first, first + WINDOW_SYMBOLS)
+
+    errors = 0
+    for k in window:
+        if k + 1 >= len(boundaries) or k >= len(bits) or boundaries[k + 1] > time[-1]:
+            errors += 1
+            continue
+        nearest = rises[np.argmin(np.abs(rises - boundaries[k + 1]))]
+        if abs(nearest - boundaries[k + 1]) > unit / 2:
+            errors += 1
+            continue
+        received = int(value_at(time, columns["rdata"], nearest) > level)
+        errors += received != bits[k]
+    figures["bit_errors"] = errors
+
+    if first + WINDOW_SYMBOLS < len(boundaries) and boundaries[first + WINDOW_SYMBOLS] <= time[-1]:
+        start, stop = boundaries[first], boundaries[first + WINDOW_SYMBOLS]
+        inside = rises[(rises >= start) & (rises <= stop)]
+        periods = np.diff(inside)
+        if len(periods) >= 2:
+            figures["period_pp_pct"] = (periods.max() - periods.min()) / unit * 100
+            figures["rclk_mhz"] = len(periods) / (inside[-1] - inside[0]) / 1e6
+        figures["power_uw"] = mean_over(time, columns["idd"], start, stop) * vdd * 1e6
+        lock_low = crossings(time, columns["lock"], level, rising=False)
+        figures["lock_drops"] = int(np.sum((lock_low > flag) & (lock_low < stop)))
+
+    if first + 1 < len(boundaries):
+        start, stop = boundaries[first], boundaries[first + 1]
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside):
+            figures["sample_pos_ui"] = (inside[0] - start) / (stop - start)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rate", type=float, required=True, help="bit rate in bit/s")
+    parser.add_argument("--data", help="wrdata file (default: cdr.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+    data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cdr.txt")
+    vdd = arguments.vdd or float(os.environ.get("SIGNOFF_VDD", "nan"))
+    try:
+        if not np.isfinite(vdd) or vdd <= 0:
+            raise MeasurementError("no supply voltage given (--vdd or SIGNOFF_VDD)")
+        figures = measure(load(data, COLUMNS), arguments.rate, vdd)
+    except MeasurementError as error:
+        print(f"cdr_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

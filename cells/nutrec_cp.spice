@@ -1,0 +1,87 @@
+.subckt nutrec_cp VDD VSS UP UPB DN DNB EN VBN VBP VCTRL VFILT
+
+* local pmos bias
+* The bias and down sinks are each a unit under a wide device on the same gate. The upper device
+* holds the unit's drain near 0.1 V, so its current moves about 2% from 0.45 V to VDD.
+* gm/ID 30 at L 0.5u: 0.083 uA/um
+XMbiasc pbias VBN bias_mid VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* 1 uA, gm/ID 17 at L 2u: 0.59 uA/um
+XMbiasb bias_mid VBN VSS VSS sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u
+* pmos unit, 0.5 uA, gm/ID 23 at L 2u: 0.0625 uA/um, weak inversion for the up source's headroom
+XMbiasd1 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMbiasd2 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* up source
+* Four pmos units give 2 uA and lose under 5% down to 0.11 V across them. Keep each pmos
+* instance at 10 um or less, because the kit model loses current above about 16 um.
+XMup1 up_drain pbias VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMup2 up_drain pbias VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMup3 up_drain pbias VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMup4 up_drain pbias VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* down sink
+* two copies of the bias sink, 2 uA
+XMdown1c down_drain VBN down_mid1 VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMdown1b down_mid1 VBN VSS VSS sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u
+XMdown2c down_drain VBN down_mid2 VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMdown2b down_mid2 VBN VSS VSS sg13_lv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u
+
+* steering switches
+* minimum length, under 10 mV at 2 uA, small for low feedthrough
+XMupout VCTRL up_out_b up_drain VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMupdump dump up_dump_b up_drain VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdownout VCTRL down_out down_drain VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdowndump dump down_dump down_drain VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* dump route between the switches and the amplifier, 50 um
+CWdump dump VSS 10f
+
+* switch drive
+Xenb en_b EN VDD VSS sg13g2_inv_1
+Xenbuf en_buf en_b VDD VSS sg13g2_inv_1
+Xupout up_out_b UP EN VDD VSS sg13g2_nand2_1
+Xupdump up_dump_b UPB en_b VDD VSS sg13g2_nor2_1
+Xdownout down_out DNB en_b VDD VSS sg13g2_nor2_1
+Xdowndump down_dump DN EN VDD VSS sg13g2_nand2_1
+
+* dump amplifier
+Xamp VDD VSS VBN pbias VCTRL dump dump nutrec_cpamp
+
+* floor clamp
+* The clamp level is the sense device's VGS at the VBP unit's current, 0.43 V at ss,
+* 0.37 V at tt and 0.33 V at ff. Move it with this length (about 0.39 V at 4u and 0.45 V at 12u, ss).
+XMsense clamp_gate VCTRL VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* a quarter of the VBP unit
+XMsenseload clamp_gate VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* follower, sources the 2 uA down current with its gate 0.23 V under VDD at ss
+XMclamp VDD clamp_gate VCTRL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* preset reference
+* 70 uA through 4.3 kOhm gives VDD - 0.30 V at tt and settles C1 from a rail within 1.1 us (ss).
+* The switches are wide at minimum length, and the top switch's drop is part of the 0.30 V.
+XMpretop preset_top en_buf VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRpre preset_top preset VSS rppd w=2u l=33u
+XMpreen preset en_b preset_sink VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* five VBN units wide each, gm/ID 14 at L 2u: 1.2 uA/um
+XMpre1 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre2 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre3 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre4 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre5 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre6 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre7 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMpre8 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+
+* preset switches
+* The pmos halves carry the final approach near VDD - 0.3 V, where the nmos halves are weak,
+* and the nmos halves carry the start from VSS.
+XMprefiltn VFILT en_b preset VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMprefiltp1 VFILT en_buf preset VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMprefiltp2 VFILT en_buf preset VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMprectrln VCTRL en_b preset VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMprectrlp VCTRL en_buf preset VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* With EN high the preset node is parked on the dump node, so the off switches above see only the
+* amplifier's offset. Their leakage into the filter at 105 C is then negligible.
+XMparkn dump en_buf preset VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMparkp dump en_b preset VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends nutrec_cp

@@ -1,0 +1,34 @@
+.subckt nutrec_lf VDD VCTRL VFILT
+
+* zero resistor
+* 80 kOhm in four legs, body on VDD because the block has no VSS pin
+XR VCTRL VFILT VDD rppd w=1u l=77u b=3
+
+* integrating capacitor
+* 20 units of 1.5 pF, bottom plates on VDD to keep their substrate parasitic off the filter nodes
+XC1u1 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u2 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u3 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u4 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u5 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u6 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u7 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u8 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u9 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u10 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u11 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u12 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u13 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u14 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u15 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u16 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u17 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u18 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u19 VFILT VDD cap_cmim w=31.6u l=31.6u
+XC1u20 VFILT VDD cap_cmim w=31.6u l=31.6u
+
+* ripple capacitor
+* 0.85 pF
+XC2 VCTRL VDD cap_cmim w=23.8u l=23.8u
+
+.ends nutrec_lf

@@ -1,0 +1,52 @@
+.subckt nutrec_top VDD VSS DIN EN IBIAS RCLK RDATA LOCK
+
+* input buffer
+* the line arrives through 1 kOhm with 2 ns edges, so a kit buffer squares it
+XBin D DIN VDD VSS sg13g2_buf_2
+CWd D VSS 15f
+
+* analog core
+Xbias VDD VSS IBIAS EN VBN VBP nutrec_bias
+Xpfd VDD VSS D CK EN UP UPB DN DNB nutrec_pfd
+Xcp VDD VSS UP UPB DN DNB EN VBN VBP VCTRL VFILT nutrec_cp
+Xlf VDD VCTRL VFILT nutrec_lf
+Xvco VDD VSS VCTRL VBN EN CK CKB nutrec_vco
+Xsamp VDD VSS D CK RQ nutrec_samp
+
+* wiring between blocks
+CWvbn VBN VSS 10f
+CWvbp VBP VSS 10f
+CWvctrl VCTRL VSS 20f
+CWck CK VSS 20f
+CWup UP VSS 5f
+CWupb UPB VSS 5f
+CWdn DN VSS 5f
+CWdnb DNB VSS 5f
+CWrq RQ VSS 5f
+
+* lock detector, co-simulated in Icarus
+* The bridges read their inputs through a 100 ps low-pass. On the raw logic
+* edges ngspice's adc_bridge stopped the transient with 'timestep too small'.
+RFck CK ck_f 20k
+CFck ck_f VSS 5f
+RFen EN en_f 20k
+CFen en_f VSS 5f
+RFup UP up_f 20k
+CFup up_f VSS 5f
+RFdn DN dn_f 20k
+CFdn dn_f VSS 5f
+* the bridges' delays are set, because XSPICE gates default to 1 ns
+.model nutrec_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model nutrec_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+.model nutrec_lockdet d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nutrec_lockdet.vvp"] delay=10p
+Alogic [ck_f en_f up_f dn_f] [ck_d en_d up_d dn_d] nutrec_to_logic
+Alockdet [ck_d en_d up_d dn_d] [lock_d] nutrec_lockdet
+Aanalog [lock_d] [lock_a] nutrec_to_analog
+Rlock lock_a LOCKI 1k
+CWlock LOCKI VSS 5f
+
+* output drivers
+XBck RCLK CK VDD VSS sg13g2_buf_2
+XBdata RDATA RQ VDD VSS sg13g2_buf_2
+XBlock LOCK LOCKI VDD VSS sg13g2_buf_2
+.ends nutrec_top

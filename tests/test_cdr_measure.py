@@ -1,0 +1,162 @@
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import cdr_measure  # noqa: E402
+from synthetic import Receiver, prbs7  # noqa: E402
+from waveform import MeasurementError  # noqa: E402
+
+
+def figures(receiver):
+    return cdr_measure.measure(receiver.columns(), receiver.rate, receiver.vdd)
+
+
+class BitErrors(unittest.TestCase):
+    def test_prbs7_has_64_transitions_per_period(self):
+        bits = prbs7(254)
+        self.assertEqual(int(np.sum(bits[127:] != bits[126:-1])), 64)
+
+    def test_perfect_receiver_has_no_errors(self):
+        self.assertEqual(figures(Receiver())["bit_errors"], 0)
+
+    def test_one_symbol_late_gives_64(self):
+        receiver = Receiver()
+        receiver.rdata_shift = 1
+        self.assertEqual(figures(receiver)["bit_errors"], 64)
+
+    def test_one_symbol_early_gives_64(self):
+        receiver = Receiver()
+        receiver.rdata_shift = -1
+        self.assertEqual(figures(receiver)["bit_errors"], 64)
+
+    def test_inverted_data_fails_every_bit(self):
+        receiver = Receiver()
+        receiver.rdata_invert = True
+        self.assertEqual(figures(receiver)["bit_errors"], 127)
+
+    def test_eight_megabit(self):
+        receiver = Receiver(rate=8e6)
+        result = figures(receiver)
+        self.assertEqual(result["bit_errors"], 0)
+        self.assertAlmostEqual(result["lock_symbols"], 40.3, places=3)
+
+    def test_run_that_ends_inside_the_window_counts_missing_symbols(self):
+        # 24 symbols precede EN and the flag comes 40.3 symbols later, so the window starts at symbol 97;
+        # a run of 205 symbols receives 108 of the window's 127
+        receiver = Receiver(symbols=205, lock_after=40.3)
+        self.assertEqual(figures(receiver)["bit_errors"], 19)
+
+    def test_clock_stopped_in_window_counts_errors(self):
+        receiver = Receiver()
+        stop = receiver.lock_time + 60 * receiver.unit
+        receiver.rclk_rises = receiver.rclk_rises[receiver.rclk_rises < stop]
+        receiver.rclk_falls = receiver.rclk_falls[receiver.rclk_falls < stop]
+        self.assertGreater(figures(receiver)["bit_errors"], 60)
+
+
+class Timing(unittest.TestCase):
+    def test_lock_symbols_counts_from_enable(self):
+        result = figures(Receiver(lock_after=40.3))
+        self.assertAlmostEqual(result["lock_symbols"], 40.3, places=3)
+
+    def test_wrong_rate_is_refused(self):
+        receiver = Receiver()
+        with self.assertRaises(MeasurementError):
+            cdr_measure.measure(receiver.columns(), 8e6, receiver.vdd)
+
+    def test_sampling_position_at_mid_symbol(self):
+        self.assertAlmostEqual(figures(Receiver())["sample_pos_ui"], 0.5, places=3)
+
+    def test_sampling_position_follows_the_falling_edge(self):
+        receiver = Receiver()
+        receiver.rclk_falls = receiver.boundaries + 0.6 * receiver.unit
+        self.assertAlmostEqual(figures(receiver)["sample_pos_ui"], 0.6, places=3)
+
+    def test_swapped_clock_edges_move_the_sampling_position(self):
+        receiver = Receiver()
+        receiver.rclk_rises, receiver.rclk_falls = receiver.rclk_falls, receiver.rclk_rises.copy()
+        result = figures(receiver)
+        self.assertLess(result["sample_pos_ui"], 0.05)
+        self.assertGreater(result["bit_errors"], 0)
+
+    def test_period_spread_long_then_short(self):
+        self.check_spread(long_first=True)
+
+    def test_period_spread_short_then_long(self):
+        self.check_spread(long_first=False)
+
+    def check_spread(self, long_first):
+        receiver = Receiver()
+        base = int(np.searchsorted(receiver.boundaries, receiver.lock_time)) + 40
+        late, early = (base + 10, base + 50) if long_first else (base + 50, base + 10)
+        receiver.rclk_rises = receiver.rclk_rises.copy()
+        receiver.rclk_falls = receiver.rclk_falls.copy()
+        # a 1 ns step in phase makes one period 1 ns long, a -0.5 ns step one period 0.5 ns short
+        for edges in (receiver.rclk_rises, receiver.rclk_falls):
+            edges[late:] += 1e-9
+            edges[early:] -= 0.5e-9
+        expected = 1.5e-9 / receiver.unit * 100
+        self.assertAlmostEqual(figures(receiver)["period_pp_pct"], expected, places=2)
+
+    def test_power_from_supply_current(self):
+        result = figures(Receiver(idd=25e-6, vdd=1.2))
+        self.assertAlmostEqual(result["power_uw"], 30.0, places=6)
+
+
+class Failures(unittest.TestCase):
+    def test_clock_that_never_toggles_fails(self):
+        receiver = Receiver()
+        receiver.rclk_rises = receiver.rclk_rises[:2]
+        receiver.rclk_falls = receiver.rclk_falls[:2]
+        with self.assertRaises(MeasurementError):
+            figures(receiver)
+
+    def test_flag_that_never_rises_gives_the_whole_window_and_no_lock_time(self):
+        receiver = Receiver()
+        receiver.lock_time = receiver.stop + 1e-6
+        result = figures(receiver)
+        self.assertEqual(result["bit_errors"], 127)
+        self.assertNotIn("lock_symbols", result)
+
+    def test_missing_file_fails(self):
+        self.assertEqual(cdr_measure.main(["--rate", "16e6", "--vdd", "1.2", "--data", "/nonexistent/cdr.txt"]), 1)
+
+    def test_garbled_file_fails(self):
+        garbled = ROOT / "tests/cases/garbled_cdr.txt"
+        self.assertEqual(cdr_measure.main(["--rate", "16e6", "--vdd", "1.2", "--data", str(garbled)]), 1)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cdr.txt")
+            Receiver().write(path, cdr_measure.COLUMNS[:-1])
+            self.assertEqual(cdr_measure.main(["--rate", "16e6", "--vdd", "1.2", "--data", path]), 1)
+
+    def test_missing_supply_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cdr.txt")
+            Receiver().write(path, cdr_measure.COLUMNS)
+            environment = dict(os.environ)
+            os.environ.pop("SIGNOFF_VDD", None)
+            try:
+                self.assertEqual(cdr_measure.main(["--rate", "16e6", "--data", path]), 1)
+            finally:
+                os.environ.clear()
+                os.environ.update(environment)
+
+    def test_whole_file_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cdr.txt")
+            Receiver().write(path, cdr_measure.COLUMNS)
+            self.assertEqual(cdr_measure.main(["--rate", "16e6", "--vdd", "1.2", "--data", path]), 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
