@@ -1,0 +1,89 @@
+vco_duty: half-period difference of the relaxation VCO at 16 MHz
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 5u
+Xbias vdd 0 ibias en vbn vbp nutrec_bias
+Ven enset 0 pwl(0 0 20n 0 20.2n {vdd})
+Ren enset en 1k
+
+Vctl vset 0 dc 0.9
+Rctl vset vctrl 10k
+Cctl vctrl vdd 1p
+
+* own supply for the VCO, to read its power
+Vddvco vddvco 0 {vdd}
+Xvco vddvco 0 vctrl vbn en ck ckb nutrec_vco
+
+Xckload ckload ck vdd 0 sg13g2_buf_2
+Cck ck 0 20f
+Xckbload ckbload ckb vdd 0 sg13g2_buf_2
+Cckb ckb 0 20f
+
+.control
+let supply = 0
+op
+let const.supply = v(vdd)
+setplot const
+let half = supply / 2
+let target = 62.5e-9
+let fast = 0
+save v(ck) i(Vddvco)
+
+* bisection on VCTRL, fixed step count; a run too short for a second
+* rising edge means the period is longer than the target
+let low = 0.45
+let high = supply - 0.05
+let i = 0
+while i < 12
+  let mid = (low + high) / 2
+  alter Vctl dc = $&mid
+  tran 0.2n 170n
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ck)=$&const.half rise=1
+  meas tran tb when v(ck)=$&const.half rise=2
+  let fast = 0
+  if ta > 0
+    if (tb > ta) and (tb - ta < const.target)
+      let fast = 1
+    end
+  end
+  let const.fast = fast
+  setplot const
+  destroy all
+  if fast
+    let high = mid
+  else
+    let low = mid
+  end
+  let i = i + 1
+end
+
+* four periods from the second rising edge
+let vctrl_16m_v = (low + high) / 2
+alter Vctl dc = $&vctrl_16m_v
+tran 0.2n 420n
+meas tran r2 when v(ck)=$&const.half rise=2
+meas tran f2 when v(ck)=$&const.half fall=2
+meas tran f3 when v(ck)=$&const.half fall=3
+meas tran f4 when v(ck)=$&const.half fall=4
+meas tran f5 when v(ck)=$&const.half fall=5
+meas tran r3 when v(ck)=$&const.half rise=3
+meas tran r4 when v(ck)=$&const.half rise=4
+meas tran r5 when v(ck)=$&const.half rise=5
+meas tran r6 when v(ck)=$&const.half rise=6
+let high_time = (f2 - r2) + (f3 - r3) + (f4 - r4) + (f5 - r5)
+let total = r6 - r2
+let low_time = total - high_time
+let half_diff_pct = 100 * (high_time - low_time) / total
+let f_16m_mhz = 4 / total / 1e6
+meas tran vco_current avg i(Vddvco) from=$&r2 to=$&r6
+let vco_power_uw = -vco_current * const.supply * 1e6
+let vctrl_16m_v = const.vctrl_16m_v
+echo "vctrl_16m_v = $&vctrl_16m_v"
+echo "f_16m_mhz = $&f_16m_mhz"
+echo "half_diff_pct = $&half_diff_pct"
+echo "vco_power_uw = $&vco_power_uw"
+.endc
+
+.end
