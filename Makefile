@@ -3,10 +3,11 @@ BUILD := build
 SIGNOFF ?= signoff
 CORNER ?= tt_1v20_27C
 
-STIMULI := $(BUILD)/stimulus/cem_16m.inc $(BUILD)/stimulus/cem_8m.inc $(BUILD)/stimulus/cem_20m.inc
+STIMULI := $(BUILD)/stimulus/cem_16m.inc $(BUILD)/stimulus/cem_8m.inc $(BUILD)/stimulus/cem_20m.inc \
+	$(BUILD)/stimulus/cem_16m_idle.inc
 LOCKDET := $(BUILD)/rtl/nutrec_lockdet.vvp
 
-.PHONY: all tables stimulus rtl test check signoff cdr16 clean
+.PHONY: all tables stimulus rtl test check signoff cdr16 blocks rails idle clean
 
 all: tables stimulus rtl
 
@@ -30,6 +31,10 @@ $(BUILD)/stimulus/cem_8m.inc: tools/cem.py
 $(BUILD)/stimulus/cem_20m.inc: tools/cem.py
 	$(PYTHON) tools/cem.py --rate 20e6 --symbols 500 --out $@
 
+# 128 symbols to lock, 320 of idle line (20 us), then the second lock
+$(BUILD)/stimulus/cem_16m_idle.inc: tools/cem.py
+	$(PYTHON) tools/cem.py --rate 16e6 --symbols 700 --idle-from 128 --idle-symbols 320 --out $@
+
 rtl: $(LOCKDET)
 
 $(LOCKDET): rtl/nutrec_lockdet.sv
@@ -52,6 +57,32 @@ check: test signoff
 
 cdr16: all
 	$(SIGNOFF) sim signoff/nutrec.toml cdr16 --corner $(CORNER) --samples 0
+
+# block benches without rows, at the three corners
+BLOCK_BENCHES := bias pfd samp lockdet_cosim cp_range cmp_ramp
+CORNERS := tt_1v20_27C ss_1v08_m40C ff_1v32_105C
+
+blocks: all
+	@mkdir -p $(BUILD)/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
+	        --out $(BUILD)/blocks/$$bench.$$corner > $(BUILD)/blocks/$$bench.$$corner.log; \
+	    head -n 1 $(BUILD)/blocks/$$bench.$$corner.log; \
+	done; done
+
+# whole-receiver runs outside CI, each corner in its own folder
+rails: all
+	@mkdir -p $(BUILD)/runs
+	@for bench in cdr16 cdr16_vdd; do for corner in tt_1v20_27C ss_1v08_m40C; do \
+	    $(SIGNOFF) sim benches/runs.toml $$bench --corner $$corner --samples 0 \
+	        --out $(BUILD)/runs/$$bench.$$corner > $(BUILD)/runs/$$bench.$$corner.log & \
+	done; done; wait; head -q -n 1 $(BUILD)/runs/cdr16*.log
+
+idle: all
+	@mkdir -p $(BUILD)/runs
+	@$(SIGNOFF) sim benches/runs.toml cdr16_idle --corner $(CORNER) --samples 0 \
+	    --out $(BUILD)/runs/cdr16_idle.$(CORNER) > $(BUILD)/runs/cdr16_idle.$(CORNER).log; \
+	    head -n 1 $(BUILD)/runs/cdr16_idle.$(CORNER).log
 
 clean:
 	rm -rf $(BUILD)

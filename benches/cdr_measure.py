@@ -36,16 +36,16 @@ def symbols(time, din, level, rate):
     return boundaries, np.array(bits)
 
 
-def measure(columns, rate, vdd):
+def measure(columns, rate, vdd, enable_rise=1):
     time = columns["time"]
     level = vdd / 2
     unit = 1 / rate
     boundaries, bits = symbols(time, columns["din"], level, rate)
 
     enable = crossings(time, columns["en"], level, rising=True)
-    if not len(enable):
-        raise MeasurementError("EN never rises")
-    enable = enable[0]
+    if len(enable) < enable_rise:
+        raise MeasurementError(f"EN rises {len(enable)} times, not {enable_rise}")
+    enable = enable[enable_rise - 1]
 
     rises = crossings(time, columns["rclk"], level, rising=True)
     rises = rises[rises > enable]
@@ -102,13 +102,16 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, required=True, help="bit rate in bit/s")
     parser.add_argument("--data", help="wrdata file (default: cdr.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--enable-rise", type=int, default=1, help="rising edge of EN that starts the lock time")
     arguments = parser.parse_args(argv)
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cdr.txt")
     vdd = arguments.vdd or float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
         if not np.isfinite(vdd) or vdd <= 0:
             raise MeasurementError("no supply voltage given (--vdd or SIGNOFF_VDD)")
-        figures = measure(load(data, COLUMNS), arguments.rate, vdd)
+        if arguments.enable_rise < 1:
+            raise MeasurementError("--enable-rise counts from 1")
+        figures = measure(load(data, COLUMNS), arguments.rate, vdd, arguments.enable_rise)
     except MeasurementError as error:
         print(f"cdr_measure: {error}", file=sys.stderr)
         return 1

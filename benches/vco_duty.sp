@@ -6,7 +6,8 @@ Xbias vdd 0 ibias en vbn vbp nutrec_bias
 Ven enset 0 pwl(0 0 20n 0 20.2n {vdd})
 Ren enset en 1k
 
-Vctl vset 0 dc 0.9
+.param vctl = 0.9
+Vctl vset 0 dc {vctl}
 Rctl vset vctrl 10k
 Cctl vctrl vdd 1p
 
@@ -36,7 +37,8 @@ let high = supply - 0.05
 let i = 0
 while i < 12
   let mid = (low + high) / 2
-  alter Vctl dc = $&mid
+  alterparam vctl = $&mid
+  reset
   tran 0.2n 170n
   let ta = -1
   let tb = -1
@@ -61,7 +63,8 @@ end
 
 * four periods from the second rising edge
 let vctrl_16m_v = (low + high) / 2
-alter Vctl dc = $&vctrl_16m_v
+alterparam vctl = $&vctrl_16m_v
+reset
 tran 0.2n 420n
 meas tran r2 when v(ck)=$&const.half rise=2
 meas tran f2 when v(ck)=$&const.half fall=2

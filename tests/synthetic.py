@@ -42,6 +42,8 @@ class Receiver:
         self.rclk_falls = self.middles.copy()
         self.rdata_shift = 0
         self.rdata_invert = False
+        self.en_edges = None
+        self.lock_edges = None
 
     def din(self):
         edges = []
@@ -71,10 +73,10 @@ class Receiver:
         grid = np.union1d(np.linspace(0, self.stop, 200001), [])
         waves = {
             "din": self.din(),
-            "en": ramp_wave([self.enable], self.vdd, 0),
+            "en": ramp_wave(self.en_edges or [self.enable], self.vdd, 0),
             "rclk": self.rclk(),
             "rdata": self.rdata(),
-            "lock": ramp_wave([self.lock_time], self.vdd, 0, step=0.1e-9),
+            "lock": ramp_wave(self.lock_edges or [self.lock_time], self.vdd, 0, step=0.1e-9),
         }
         points = np.unique(np.concatenate([grid] + [wave[0] for wave in waves.values()]))
         points = points[points <= self.stop]

@@ -67,6 +67,20 @@ class Timing(unittest.TestCase):
         result = figures(Receiver(lock_after=40.3))
         self.assertAlmostEqual(result["lock_symbols"], 40.3, places=3)
 
+    def test_lock_symbols_from_a_second_enable(self):
+        receiver = Receiver(enable=2e-6, lock_after=40.3)
+        receiver.en_edges = [0.2e-6, 1.0e-6, 2e-6]
+        receiver.lock_edges = [0.6e-6, 1.0e-6, receiver.lock_time]
+        second = cdr_measure.measure(receiver.columns(), receiver.rate, receiver.vdd, enable_rise=2)
+        self.assertAlmostEqual(second["lock_symbols"], 40.3, places=3)
+        first = cdr_measure.measure(receiver.columns(), receiver.rate, receiver.vdd, enable_rise=1)
+        self.assertAlmostEqual(first["lock_symbols"], 6.4, places=3)
+
+    def test_enable_rise_that_never_comes_fails(self):
+        receiver = Receiver()
+        with self.assertRaises(MeasurementError):
+            cdr_measure.measure(receiver.columns(), receiver.rate, receiver.vdd, enable_rise=2)
+
     def test_wrong_rate_is_refused(self):
         receiver = Receiver()
         with self.assertRaises(MeasurementError):

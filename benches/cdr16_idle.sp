@@ -1,0 +1,50 @@
+cdr16_idle lock at 16 Mbit/s after 20 us of idle line and 2 us of EN low
+
+.param rate = 16e6
+.include $ROOT/build/stimulus/cem_16m_idle.inc
+.include $ROOT/cells/nutrec_top.spice
+
+.ic v(xtop.vctrl)=0 v(xtop.vfilt)=0
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 5u
+RLINE line din 1k
+CPAD din 0 0.2p
+
+* EN rises at 2 us, and is low again for 2 us from the end of the idle line (symbol 448)
+VENABLE ensrc 0 pwl(0 0 2u 0 2.002u {vdd} 28.1u {vdd} 28.102u 0 30.1u 0 30.102u {vdd})
+RENABLE ensrc en 1k
+
+Xtop vdd 0 din en ibias rclk rdata lock nutrec_top
+
+* output loads
+XLclk clk_load rclk vdd 0 sg13g2_buf_2
+XLdata data_load rdata vdd 0 sg13g2_buf_2
+XLlock lock_load lock vdd 0 sg13g2_buf_2
+CLclk rclk 0 20f
+CLdata rdata 0 20f
+CLlock lock 0 20f
+
+* first lock, then the idle line, then the second EN low and the second lock
+.control
+save v(line) v(en) v(rclk) v(rdata) v(lock) i(vdd) v(xtop.vctrl) v(xtop.vfilt)
+stop when v(lock) > 0.5
+tran 0.2n 45u 0 1n
+delete all
+stop when time > 30.2u
+resume
+delete all
+stop when v(lock) > 0.5
+resume
+let flagged = time[length(time) - 1]
+if flagged < 4.499e-05
+  delete all
+  let finish = flagged + 40 / 16e6
+  stop when time > $&finish
+  resume
+end
+let idd = -i(vdd)
+wrdata cdr.txt v(line) v(en) v(rclk) v(rdata) v(lock) idd
+wrdata vctrl.txt v(xtop.vctrl) v(xtop.vfilt)
+.endc
+.end

@@ -1,0 +1,28 @@
+cdr16_vdd whole receiver at 16 Mbit/s, started with the filter at VDD
+
+.param rate = 16e6
+.param enable_at = 2u
+.include $ROOT/build/stimulus/cem_16m.inc
+.include cdr_bench.inc
+
+.ic v(xtop.vctrl)={vdd} v(xtop.vfilt)={vdd}
+
+* 2 us of preset, 250 symbols to lock and 162 to the window's end
+* The run stops where LOCK first rises and then goes on for the window alone.
+* 0.5 V is only the stop level; the measurement reads LOCK at VDD/2.
+.control
+save v(line) v(en) v(rclk) v(rdata) v(lock) i(vdd) v(xtop.vctrl)
+stop when v(lock) > 0.5
+tran 0.2n 28u 0 1n
+let flagged = time[length(time) - 1]
+if flagged < 2.799e-05
+  delete all
+  let finish = flagged + 162 / 16e6
+  stop when time > $&finish
+  resume
+end
+let idd = -i(vdd)
+wrdata cdr.txt v(line) v(en) v(rclk) v(rdata) v(lock) idd
+wrdata vctrl.txt v(xtop.vctrl)
+.endc
+.end
