@@ -2,6 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SIGNOFF ?= signoff
 CORNER ?= tt_1v20_27C
+JOBS ?= $(shell nproc)
 
 STIMULI := $(BUILD)/stimulus/cem_16m.inc $(BUILD)/stimulus/cem_8m.inc $(BUILD)/stimulus/cem_20m.inc \
 	$(BUILD)/stimulus/cem_16m_idle.inc
@@ -48,7 +49,7 @@ signoff: all
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
