@@ -56,7 +56,7 @@ signoff: all
 
 check: test signoff
 
-cdr16: all
+cdr16: stimulus rtl
 	$(SIGNOFF) sim signoff/nutrec.toml cdr16 --corner $(CORNER) --samples 0
 
 # block benches without rows, at the three corners
