@@ -76,7 +76,11 @@ at the corner named.
      - risks lock_16m
      - A preset driver forces VCTRL and the R-C1 junction while EN is low. The receiver decks start both nodes
        at a rail.
-     - cdr16 starts at VSS and cdr8 at VDD at every corner. RAILS. IDLE.
+     - cdr16 starts at VSS and cdr8 at VDD at every corner. Both lock and recover every bit at tt and ff. At
+       ss both lock and then stop early in ngspice (open). ``make rails`` adds cdr16 from VDD: at ss it locks
+       and stops at 6.49 us in the same way. At tt it locks in 36.3 symbols with 0 bit errors, as from VSS,
+       because the preset settles both nodes before EN rises. ``make idle`` was started once and stopped
+       unfinished for lack of run time, so its result is not recorded (idle_run in signoff/pending).
    * - R9
      - The planted fault of swapped comparator inputs either stalls the VCO (no catch) or passes fmax, and a
        schematic patch never reaches the drawn VCO.
@@ -90,7 +94,8 @@ at the corner named.
      - Each comparator is held untripped outside its own half-period, so the latch never sees both trips, and
        the VCO must run at every VCTRL up to VDD.
      - vco_tune ends with EN following the supply and VCTRL at VDD: 84.8 MHz (tt), 86.8 MHz (ss), 80.5 MHz
-       (ff). cdr16_pwrup ramps the supply with EN tied to it (row power_up_en_high): PWRUP.
+       (ff). cdr16_pwrup ramps the supply with EN tied to it (row power_up_en_high): at tt it locks in
+       88.9 symbols and recovers all 127 bits.
    * - S2
      - loop_pm took R, C1 and C2 from the netlist, without passive corners or the capacitance of the comparator
        inputs, pump switches, amplifier input and wiring on VCTRL, so a margin below 50 degrees could pass.

@@ -146,5 +146,10 @@ Tolerance with the lock detector in the loop
    output bridge all failed the same way, so the event-driven bridges on the
    inputs are the common factor. At reltol = 1e-4 the typical corner ran, but the
    slow corner failed its operating point from the .ic at VSS and stopped with
-   'timestep too small' at 2.86 us from VDD. With the KLU solver and reltol =
-   1e-4 both slow-corner starts run, so every configuration uses these options.
+   'timestep too small' at 2.86 us from VDD. The KLU solver finds that operating
+   point, so every configuration runs with KLU and reltol = 1e-4. The slow corner
+   still stops after LOCK has risen (cdr16 at 6.18 us, cdr8 at 17.7 us), also
+   with maxord = 2 and with one transient in place of the stop and resume at
+   the flag (6.77 us), and is open. A 1 ns input filter in front of the bridges
+   did not help either (tt at the default tolerance, 2.56 us; ss with KLU and
+   reltol = 1e-4, 8.39 us).

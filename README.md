@@ -55,7 +55,7 @@ specification judges on the extracted VCO are held to the schematic until the VC
 | vco_fmax (MHz) | at least 20 | 32.5 | 36.0 | 36.0 | met on the schematic |
 | vco_half_period (% of period, 3 sigma of 30) | -10 to 10 | 3.98 | | | met on the schematic |
 | cp_amp_pm (deg) | at least 60 | 74.7 | 79.9 | 69.6 | met |
-| power_up_en_high (bits, own row) | 0 | PWRUP | | | PWRUPSTATUS |
+| power_up_en_high (bits, own row) | 0 | 0 | | | met |
 | ber_20m_tt (bits, stretch) | 0 | 0 | | | met |
 | power_16m_stretch (uW, stretch) | at most 40 | 48.1 | | | missed |
 | pm_8m, pm_16m, model_lock_agree | | | | | not built |
