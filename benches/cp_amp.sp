@@ -69,8 +69,7 @@ set ugf_low = "$&ugf_low"
 set gain_low = "$&gain_low"
 
 * top of the VCTRL window
-alterparam vin = $top
-reset
+alter Vin dc = $top
 ac dec 20 10 1g
 let loop = -v(dump) / v(inn)
 let loop_db = db(loop)

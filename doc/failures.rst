@@ -153,3 +153,8 @@ Tolerance with the lock detector in the loop
    the flag (6.77 us), and is open. A 1 ns input filter in front of the bridges
    did not help either (tt at the default tolerance, 2.56 us; ss with KLU and
    reltol = 1e-4, 8.39 us).
+
+Amplifier bench after reset
+   With the KLU solver, cp_amp at ss read a loop gain of -160 dB at the top of
+   the VCTRL window, where the bench moved its input by alterparam and reset.
+   It now alters the input source in place, which gives 79.9 degrees there.
