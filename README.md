@@ -73,7 +73,8 @@ On a fresh machine with the tools below, from a clone:
     make cdr16        # the whole receiver at 16 Mbit/s, typical corner (about 30 min): lock time, bit errors, period spread, power
     .ci/run           # installs the Python packages, builds, runs the tests and the sign-off (make check)
 
-`make test` runs the measurement tests alone. `make blocks` runs the block benches of `benches/blocks.toml` at the
+A whole `signoff run` takes about 105 minutes on 8 cores, against an aim of 30 minutes, because the whole-receiver
+transients run at reltol = 1e-4 (see the design failures). `make test` runs the measurement tests alone. `make blocks` runs the block benches of `benches/blocks.toml` at the
 three corners, `make rails` runs the 16 Mbit/s receiver from each rail at the typical and slow corners, and
 `make idle` runs a lock after 20 us of idle line and 2 us of EN low. These three are kept out of CI for their run time.
 
