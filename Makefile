@@ -10,7 +10,7 @@ LOCKDET := $(BUILD)/rtl/nutrec_lockdet.vvp
 
 .PHONY: all tables stimulus rtl test check signoff cdr16 blocks rails idle clean
 
-all: tables stimulus rtl
+all: tables stimulus rtl layout
 
 tables: $(BUILD)/tables/gmid_nmos.csv $(BUILD)/tables/delay_comparator.csv
 
@@ -49,7 +49,9 @@ signoff: all
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
+	    start=$$(date +%s); \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	    echo "wall time of $$config: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
@@ -84,6 +86,36 @@ idle: all
 	@$(SIGNOFF) sim benches/runs.toml cdr16_idle --corner $(CORNER) --samples 0 \
 	    --out $(BUILD)/runs/cdr16_idle.$(CORNER) > $(BUILD)/runs/cdr16_idle.$(CORNER).log; \
 	    head -n 1 $(BUILD)/runs/cdr16_idle.$(CORNER).log
+
+# VCO layout, with its rhigh taken from the kit's PCell
+KLAYOUT_TECH = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+layout: $(BUILD)/gds/nutrec_vco.gds
+
+$(BUILD)/gds/nutrec_vco.gds: layout/nutrec_vco.py $(BUILD)/layout/rhigh.gds
+	$(PYTHON) layout/nutrec_vco.py --rhigh $(BUILD)/layout/rhigh.gds --out $@
+
+$(BUILD)/layout/rhigh.gds: layout/pcell.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/pcell.py -rd device=rhigh -rd params="w=0.5u l=60u" -rd out=$@
+
+# block benches at the crossings of the supply, temperature and passive ranges, outside CI,
+# two at a time, longest first
+CROSSING_BENCHES := vco_tune vco_run cmp_ramp cp_range cp_amp pfd samp bias
+CROSSINGS := ss_1v32_m40C ss_1v08_105C ff_1v08_105C ss_1v08_m40C_bcs ff_1v32_105C_wcs
+
+.PHONY: crossings
+crossings:
+	@mkdir -p $(BUILD)/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	    xargs -n 2 -P 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	        --out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.log 2>&1' || status=1; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    head -n 1 $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -26,10 +26,16 @@ CLdata rdata 0 20f
 CLlock lock 0 20f
 
 * first lock, then the idle line, then the second EN low and the second lock
+* Tolerances: reltol 1e-3 and trtol 7 give the figures of a run at reltol 1e-4
+* and trtol 1 (Design failures, whole-receiver run time). The maximum step stays
+* at 0.1 ns, because a longer step can cross a flip-flop transition, from which
+* ngspice's Newton iteration on the kit's models may not recover.
 .control
+option reltol=1e-3
+set xtrtol=7
 save v(line) v(en) v(rclk) v(rdata) v(lock) i(vdd) v(xtop.vctrl) v(xtop.vfilt)
 stop when v(lock) > 0.5
-tran 0.2n 45u 0 1n
+tran 0.1n 45u 0 0.1n
 delete all
 stop when time > 30.2u
 resume

@@ -24,10 +24,16 @@ CLclk rclk 0 20f
 CLdata rdata 0 20f
 CLlock lock 0 20f
 
+* Tolerances: reltol 1e-3 and trtol 7 give the figures of a run at reltol 1e-4
+* and trtol 1 (Design failures, whole-receiver run time). The maximum step stays
+* at 0.1 ns, because a longer step can cross a flip-flop transition, from which
+* ngspice's Newton iteration on the kit's models may not recover.
 .control
+option reltol=1e-3
+set xtrtol=7
 save v(line) v(en) v(rclk) v(rdata) v(lock) i(vdd) v(xtop.vctrl)
 stop when v(lock) > 0.5
-tran 0.2n 28u 0 1n
+tran 0.1n 28u 0 0.1n
 let flagged = time[length(time) - 1]
 if flagged < 2.799e-05
   delete all

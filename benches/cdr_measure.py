@@ -89,12 +89,20 @@ def measure(columns, rate, vdd, enable_rise=1):
         lock_low = crossings(time, columns["lock"], level, rising=False)
         figures["lock_drops"] = int(np.sum((lock_low > flag) & (lock_low < stop)))
 
-    if first + 1 < len(boundaries):
-        start, stop = boundaries[first], boundaries[first + 1]
-        inside = falls[(falls > start) & (falls < stop)]
-        if len(inside):
-            figures["sample_pos_ui"] = (inside[0] - start) / (stop - start)
+    for name, k in (("sample_pos_ui", first), ("sample_pos_end_ui", first + WINDOW_SYMBOLS - 1)):
+        position = sample_position(falls, boundaries, k, time[-1])
+        if position is not None:
+            figures[name] = position
     return figures
+
+
+def sample_position(falls, boundaries, k, end):
+    """Where the first RCLK falling edge of symbol k lies within it, in UI, or None if the run misses it."""
+    if k + 1 >= len(boundaries) or boundaries[k + 1] > end:
+        return None
+    start, stop = boundaries[k], boundaries[k + 1]
+    inside = falls[(falls > start) & (falls < stop)]
+    return (inside[0] - start) / (stop - start) if len(inside) else None
 
 
 def main(argv=None):

@@ -36,7 +36,6 @@ XMupout vctrl vdd_load up_drain vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 XMupdump dump 0 up_drain vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdownout vctrl 0 down_drain 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdowndump dump vdd_load down_drain 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-CWdump dump 0 10f
 
 * parked preset node on the dump node
 XMpretop preset_top vdd_load vdd_load vdd_load sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -49,6 +48,24 @@ XMprectrln vctrl 0 preset 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 XMprectrlp vctrl vdd_load preset vdd_load sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMparkn dump vdd_load preset 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMparkp dump 0 preset vdd_load sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads of the same nets in nutrec_cp
+CWpbias pbias 0 6f
+CWup_drain up_drain 0 4.5f
+CWdown_drain down_drain 0 3f
+CWbias_mid bias_mid 0 1.5f
+CWdown_mid1 down_mid1 0 1.5f
+CWdown_mid2 down_mid2 0 1.5f
+CWdump dump 0 7.5f
+CWvctrl vctrl 0 6f
+CWvbn vbn 0 9f
+CWpreset_top preset_top 0 1.5f
+CWpreset preset 0 6f
+CWpreset_sink preset_sink 0 6f
+
+* Newton starts from these bias levels. From zero, KLU settled the operating point at
+* ff, 1.08 V, 105 C with VBN at -2e14 V, and the loop gain read -137 dB.
+.nodeset v(vbn)=0.3 v(pbias)={vdd-0.4}
 
 .control
 op

@@ -28,4 +28,13 @@ XNref VBP VBN VSS VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.6
 XPdiode VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 18u x 18u: 0.49 pF to VDD
 XCvbp VBP VDD cap_cmim w=18u l=18u
+
+* wire loads at 0.15 fF/um of metal1 or metal2 (the kit's Magic extraction rules, one neighbour at twice the minimum spacing)
+* the pins' runs inside the cell; the top level carries those between blocks
+* 20 um across the five diode units to the line resistor
+CWibias IBIAS VSS 3f
+* 30 um from the resistor past the decap to the reference branch
+CWvbn VBN VSS 4.5f
+* 30 um from the reference branch to the pmos diode and its decap
+CWvbp VBP VSS 4.5f
 .ends nutrec_bias

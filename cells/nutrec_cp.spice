@@ -32,8 +32,6 @@ XMupout VCTRL up_out_b up_drain VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p 
 XMupdump dump up_dump_b up_drain VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdownout VCTRL down_out down_drain VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdowndump dump down_dump down_drain VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* dump route between the switches and the amplifier, 50 um
-CWdump dump VSS 10f
 
 * switch drive
 Xenb en_b EN VDD VSS sg13g2_inv_1
@@ -83,5 +81,47 @@ XMprectrlp VCTRL en_buf preset VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p p
 * amplifier's offset. Their leakage into the filter at 105 C is then negligible.
 XMparkn dump en_buf preset VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMparkp dump en_b preset VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads at 0.15 fF/um of metal1 or metal2 (the kit's Magic extraction rules, one neighbour at twice the minimum spacing)
+* source side
+* 40 um from the pmos diodes along the four up sources to the amplifier
+CWpbias pbias VSS 6f
+* 30 um from the four up sources to the two up switches
+CWup_drain up_drain VSS 4.5f
+* 20 um from the down cascodes to the two down switches
+CWdown_drain down_drain VSS 3f
+* 10 um each inside a sink stack
+CWbias_mid bias_mid VSS 1.5f
+CWdown_mid1 down_mid1 VSS 1.5f
+CWdown_mid2 down_mid2 VSS 1.5f
+
+* switch side
+* 50 um from the four switches and the park switches to the amplifier's output
+CWdump dump VSS 7.5f
+* 40 um past the switches, the amplifier's input, the clamp and the preset switches
+CWvctrl VCTRL VSS 6f
+* 60 um along the sinks and the amplifier's tail
+CWvbn VBN VSS 9f
+* 10 um from each gate to its switch
+CWup_out_b up_out_b VSS 1.5f
+CWup_dump_b up_dump_b VSS 1.5f
+CWdown_out down_out VSS 1.5f
+CWdown_dump down_dump VSS 1.5f
+* 20 um to the inverter and the two nand gates
+CWen EN VSS 3f
+* 60 um from the inverter to the gates and the preset's nmos halves
+CWen_b en_b VSS 9f
+* 40 um from the buffer to the preset's pmos halves
+CWen_buf en_buf VSS 6f
+* 10 um from the sense device to its load and the follower
+CWclamp_gate clamp_gate VSS 1.5f
+
+* preset
+* 10 um from the top switch to the resistor
+CWpreset_top preset_top VSS 1.5f
+* 40 um from the resistor to the preset and park switches
+CWpreset preset VSS 6f
+* 40 um along the eight preset sinks
+CWpreset_sink preset_sink VSS 6f
 
 .ends nutrec_cp

@@ -46,4 +46,23 @@ XCc zero OUT cap_cmim w=11.5u l=11.5u
 * 41 kOhm, above 1/gm of the driver, puts the zero in the left half plane
 XRz drive zero VSS rppd w=0.5u l=80u
 
+* wire loads at 0.15 fF/um of metal1 or metal2 (the kit's Magic extraction rules, one neighbour at twice the minimum spacing)
+* 20 um from the pair's sources to the tail
+CWtail tail VSS 3f
+* 10 um inside the tail stack
+CWtail_mid tail_mid VSS 1.5f
+* 20 um each from a pair drain to its fold source and cascodes
+CWfold_n fold_n VSS 3f
+CWfold_p fold_p VSS 3f
+* 20 um from the cascodes to the mirror
+CWmirror mirror VSS 3f
+* 30 um from the cascodes and the mirror to the driver's gate and the zero resistor
+CWdrive drive VSS 4.5f
+* 10 um from the zero resistor to the capacitor
+CWzero zero VSS 1.5f
+* 30 um along the five loads to the driver and the capacitor
+CWout OUT VSS 4.5f
+* 60 um along the fold sources, the four cascodes and the five loads
+CWpbias PBIAS VSS 9f
+
 .ends nutrec_cpamp

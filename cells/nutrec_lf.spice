@@ -1,7 +1,8 @@
 .subckt nutrec_lf VDD VCTRL VFILT
 
 * zero resistor
-* 80 kOhm in four legs, body on VDD because the block has no VSS pin
+* 80 kOhm in four legs, body on VDD because the block has no VSS pin.
+* R C1 = 2.4 us, under the 2.5 us that settling by flag + 32 allows.
 XR VCTRL VFILT VDD rppd w=1u l=77u b=3
 
 * integrating capacitor
@@ -28,7 +29,8 @@ XC1u19 VFILT VDD cap_cmim w=31.6u l=31.6u
 XC1u20 VFILT VDD cap_cmim w=31.6u l=31.6u
 
 * ripple capacitor
-* 0.85 pF
-XC2 VCTRL VDD cap_cmim w=23.8u l=23.8u
+* 0.65 pF, about 0.8 pF with the pump and VCO loads on VCTRL. It balances the phase margin
+* at 16 Mbit/s ss, which falls as C2 grows, against 8 Mbit/s ff, which falls as it shrinks.
+XC2 VCTRL VDD cap_cmim w=20.8u l=20.8u
 
 .ends nutrec_lf

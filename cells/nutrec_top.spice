@@ -3,6 +3,7 @@
 * input buffer
 * the line arrives through 1 kOhm with 2 ns edges, so a kit buffer squares it
 XBin D DIN VDD VSS sg13g2_buf_2
+* 100 um from the buffer to the PFD and the sampler
 CWd D VSS 15f
 
 * analog core
@@ -14,15 +15,28 @@ Xvco VDD VSS VCTRL VBN EN CK CKB nutrec_vco
 Xsamp VDD VSS D CK RQ nutrec_samp
 
 * wiring between blocks
+* Wire loads are 0.15 fF/um of metal1 or metal2, from the kit's Magic extraction rules for a
+* minimum-width line with one neighbour at twice the minimum spacing (0.085 fF/um alone).
+* Each block carries its own routes, and only the runs between blocks are here.
+* about 65 um from the bias to the pump and the VCO
 CWvbn VBN VSS 10f
+* about 65 um from the bias to the pump
 CWvbp VBP VSS 10f
+* about 130 um from the pump along the filter to the VCO
 CWvctrl VCTRL VSS 20f
+* 50 um from the pump to the filter
+CWvfilt VFILT VSS 7.5f
+* about 130 um from the VCO to the PFD, the sampler, the lock detector and the output buffer
 CWck CK VSS 20f
+* about 35 um each from the PFD to the pump
 CWup UP VSS 5f
 CWupb UPB VSS 5f
 CWdn DN VSS 5f
 CWdnb DNB VSS 5f
+* about 35 um from the sampler to its output buffer
 CWrq RQ VSS 5f
+* 150 um from the pin to the bias, the PFD, the pump and the VCO
+CWen EN VSS 22.5f
 
 * lock detector, co-simulated in Icarus
 * The bridges read their inputs through a 100 ps low-pass. On the raw logic
@@ -43,6 +57,7 @@ Alogic [ck_f en_f up_f dn_f] [ck_d en_d up_d dn_d] nutrec_to_logic
 Alockdet [ck_d en_d up_d dn_d] [lock_d] nutrec_lockdet
 Aanalog [lock_d] [lock_a] nutrec_to_analog
 Rlock lock_a LOCKI 1k
+* about 35 um from the lock detector to its output buffer
 CWlock LOCKI VSS 5f
 
 * output drivers

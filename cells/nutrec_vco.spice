@@ -29,6 +29,7 @@ XPrechb rampb gb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * ramp capacitors: four 8.7u x 8.7u cap_cmim units a node (115 fF each), separate
 * instances so that CA and CB can be interleaved; with the comparator input,
 * switches and wiring each node holds about 0.5 pF, so T0 = 2C/Iref is near 250 ns/V
+* (265 ns/V at tt once drawn)
 XCa1 rampa VSS cap_cmim w=8.7u l=8.7u
 XCa2 rampa VSS cap_cmim w=8.7u l=8.7u
 XCa3 rampa VSS cap_cmim w=8.7u l=8.7u
@@ -38,11 +39,8 @@ XCb2 rampb VSS cap_cmim w=8.7u l=8.7u
 XCb3 rampb VSS cap_cmim w=8.7u l=8.7u
 XCb4 rampb VSS cap_cmim w=8.7u l=8.7u
 
-* wiring estimates: each ramp node crosses the capacitor array, about 10 fF;
-* VCTRL runs to both comparators, about 5 fF
-CWrampa rampa VSS 10f
-CWrampb rampb VSS 10f
-CWvctrl VCTRL VSS 5f
+* no wire-load estimates: the drawn layout's extraction gives this cell's wiring
+* (each ramp node about 45 fF, VCTRL about 20 fF)
 
 * comparators, identical
 XcmpA VDD VSS rampa VCTRL VBN pa pc vcl runa runb tripa nutrec_cmp

@@ -62,6 +62,12 @@ Reset pulse spread
    runs against that of the gates, and the outputs are gated by the reset so the
    flip-flops' slow reset-to-output path drops out (0.66, 0.85, 0.63 ns).
 
+Reset pulse with wire loads
+   With wire-load estimates on the PFD's nets, the reset pulse reached 1.05 ns at
+   ss, 1.08 V and 105 C, where the gates of the reset path are slowest. A 13 um
+   delay resistor in place of 20 um gives 0.57 to 0.94 ns over the three corners and
+   the crossings.
+
 Lock detector
 -------------
 
@@ -118,6 +124,19 @@ Both comparators crossed at the top of the range
    untripped outside its own half-period, and vco_tune ends with a power-up at
    VCTRL = VDD that fails when the VCO does not run.
 
+Comparator delay with wire loads
+   About 12 fF of wire per comparator raised td at VCTRL = 0.7 V from 3.06 to 4.30 ns
+   at tt, over the 4 ns budget, so vco_tune rejected the VCO there. The second-stage
+   output (4.5 fF, 1.55 ns) and the clamped first stage (1.5 fF, 0.75 ns) account for
+   most of it.
+
+Lowest frequency with bcs capacitors
+   At ss, 1.08 V and -40 C with bcs capacitors (a crossing), fmin is 6.41 MHz against
+   at most 6.4, because T0 falls to 225 ns/V while the floor clamp holds the pump's
+   floor at 0.425 V. A 4 um clamp sense device would lower the floor to 0.395 V, but
+   it would put the clamp at 0.26 V at ff, below the comparators' known range, so it
+   was not taken.
+
 Whole receiver and testbenches
 ------------------------------
 
@@ -137,22 +156,60 @@ Pump window read at zero supply
    bench's supply ramp at t = 0, so the pump read -154 uA. The pump now has its
    own steady supply and bias in that bench.
 
-Tolerance with the lock detector in the loop
-   At the default reltol the whole-receiver transient stopped with 'timestep too
-   small' at a VCO transition (tt, 3.55 us; 2.50 us at reltol = 3e-4; 4.17 us
-   with the trapezoidal method). The same deck without the co-simulated lock
-   detector ran through its first 6 us. Bridge delays of 1 ns, bridge thresholds
-   of 0.45 and 0.55 VDD, an XSPICE flip-flop model in place of d_cosim and no
-   output bridge all failed the same way, so the event-driven bridges on the
-   inputs are the common factor. At reltol = 1e-4 the typical corner ran, but the
-   slow corner failed its operating point from the .ic at VSS and stopped with
-   'timestep too small' at 2.86 us from VDD. The KLU solver finds that operating
-   point, so every configuration runs with KLU and reltol = 1e-4. The slow corner
-   still stops after LOCK has risen (cdr16 at 6.18 us, cdr8 at 17.7 us), also
-   with maxord = 2 and with one transient in place of the stop and resume at
-   the flag (6.77 us), and is open. A 1 ns input filter in front of the bridges
-   did not help either (tt at the default tolerance, 2.56 us; ss with KLU and
-   reltol = 1e-4, 8.39 us).
+Newton restarted from a diverged iterate
+   The whole-receiver transients stopped with 'timestep too small' after lock at the
+   slow corner (cdr16 at 6.18 us, cdr8 at 17.7 us), and the VCO with its bias alone
+   stopped at 0.55 to 4.9 us at ss and at tt with a 1 ns maximum step. This was first
+   put down to the co-simulated lock detector's bridges, wrongly: the deck stops without
+   them too, and the node that ngspice names (ibias) is only the first in the netlist.
+   ngspice evaluates the kit's PSP and r3_cmc models through OSDI, which have no voltage
+   limiting, and after a rejected step it restarts Newton from the last iterate, not
+   from a prediction based on accepted points. A 1 ns step could cross a whole latch or
+   flip-flop transition, Newton diverged, every retry started from the diverged point,
+   and a PSP instance of the VCO latch returned NaN at terminal voltages near -10^7 V,
+   after which no step converged. An ngspice 45 build that reports NaN residuals and
+   Newton iterates beyond 5 V, made for this analysis and not part of the project,
+   counted 6525 such iterates before the stop in 4.9 us of the VCO-and-bias deck (ss,
+   27 C). The kit devices alone show it: the kit_latch_1ns bench (two kit inverters, an
+   rppd, a cap_cmim and a NAND latch) stops at 11.84 us at ss and 27 C, and the same
+   deck with a 0.2 ns maximum step runs its 40 us. The maximum step of every transient
+   is now the print step or less, and the whole-receiver decks use 0.1 ns (see the run
+   time below). The vco_run bench keeps the VCO and its bias running for 8 us at every
+   corner as a row of the project's own.
+
+Whole-receiver run time
+   CI took 104 minutes, most of it one whole-receiver run, because the decks ran at
+   reltol 1e-4 with trtol 1 (forced by the XSPICE devices of the lock detector). The
+   device models cost nearly all of the time (PSP evaluation is about 80% of a run),
+   so the cost is the number of Newton iterations. The options were compared on
+   cdr16 at tt with the cells as first committed, each run to the end of its window:
+
+   ================================  ==========  =========  =======  ==============
+   maximum step, reltol, trtol       iterations  lock       errors   sampling point
+   ================================  ==========  =========  =======  ==============
+   0.2 ns, 1e-4, 1 (reference)       843,138     36.280     0        0.589, 0.512
+   0.1 ns, 1e-3, 7 (chosen)          440,724     36.279     0        0.590, 0.512
+   0.2 ns, 1e-3, 7                   325,746     36.276     0        0.585, 0.510
+   ================================  ==========  =========  =======  ==============
+
+   The sampling point is given at the window's start and end, in UI. The period
+   spread rises from 0.22% to 0.44% UI with the looser tolerance, against a limit of
+   8%. A 0.2 ns step with the loose tolerance is cheaper, but the instrumented ngspice
+   counted 1005 Newton iterates beyond 5 V (up to 379 V) in the first 3 us after EN at
+   tt and 1299 in the first 5.2 us at ss, mostly in the kit's flip-flops at RCLK
+   edges, against 24 (up to 50 V) and 8 (up to 13 V, in 6 us) at 0.1 ns. reltol 3e-3
+   at 0.1 ns gave 275 in the first 2.8 us after EN. The
+   whole-receiver decks therefore run at 0.1 ns, reltol 1e-3 and trtol 7 (set with
+   xtrtol). The block benches keep reltol 1e-4.
+
+Operating point from the rail at ss
+   With the .ic at VSS the slow corner's operating point failed with the default
+   solver. The KLU solver finds it, so every configuration runs with KLU.
+
+Amplifier bench operating point at a crossing
+   At ff, 1.08 V and 105 C the KLU solver settled cp_amp's operating point with VBN
+   at -2e14 V, so the loop gain read -137 dB. Node sets on VBN and the pump's PMOS bias
+   give 67.3 degrees, the figure without KLU.
 
 Amplifier bench after reset
    With the KLU solver, cp_amp at ss read a loop gain of -160 dB at the top of

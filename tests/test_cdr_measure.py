@@ -94,6 +94,31 @@ class Timing(unittest.TestCase):
         receiver.rclk_falls = receiver.boundaries + 0.6 * receiver.unit
         self.assertAlmostEqual(figures(receiver)["sample_pos_ui"], 0.6, places=3)
 
+    def test_sampling_position_at_the_window_end(self):
+        self.assertAlmostEqual(figures(Receiver())["sample_pos_end_ui"], 0.5, places=3)
+
+    def test_settling_tail_moves_the_start_and_not_the_end(self):
+        # the falling edge lags 0.1 UI at the window's first symbol and has settled by its last
+        receiver = Receiver()
+        first = int(np.searchsorted(receiver.boundaries, receiver.lock_time, side="right")) + 32
+        receiver.rclk_falls = receiver.rclk_falls.copy()
+        receiver.rclk_falls[first] += 0.1 * receiver.unit
+        result = figures(receiver)
+        self.assertAlmostEqual(result["sample_pos_ui"], 0.6, places=3)
+        self.assertAlmostEqual(result["sample_pos_end_ui"], 0.5, places=3)
+
+    def test_late_end_with_an_early_start(self):
+        receiver = Receiver()
+        last = int(np.searchsorted(receiver.boundaries, receiver.lock_time, side="right")) + 32 + 126
+        receiver.rclk_falls = receiver.rclk_falls.copy()
+        receiver.rclk_falls[last] -= 0.2 * receiver.unit
+        result = figures(receiver)
+        self.assertAlmostEqual(result["sample_pos_ui"], 0.5, places=3)
+        self.assertAlmostEqual(result["sample_pos_end_ui"], 0.3, places=3)
+
+    def test_run_that_ends_inside_the_window_has_no_end_position(self):
+        self.assertNotIn("sample_pos_end_ui", figures(Receiver(symbols=205, lock_after=40.3)))
+
     def test_swapped_clock_edges_move_the_sampling_position(self):
         receiver = Receiver()
         receiver.rclk_rises, receiver.rclk_falls = receiver.rclk_falls, receiver.rclk_rises.copy()
