@@ -100,6 +100,14 @@ $(BUILD)/layout/rhigh.gds: layout/pcell.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/pcell.py -rd device=rhigh -rd params="w=0.5u l=60u" -rd out=$@
 
+# cdr16 with five mismatch samples at the typical corner, outside CI
+.PHONY: mismatch
+mismatch: all
+	@mkdir -p $(BUILD)/runs
+	$(SIGNOFF) sim benches/mismatch.toml cdr16 --corner tt_1v20_27C --samples 5 -j 5 \
+	    --out $(BUILD)/runs/mismatch > $(BUILD)/runs/mismatch.log 2>&1; \
+	    status=$$?; grep mismatch_ $(BUILD)/runs/mismatch/spec/values.csv; exit $$status
+
 # block benches at the crossings of the supply, temperature and passive ranges, outside CI,
 # two at a time, longest first
 CROSSING_BENCHES := vco_tune vco_run cmp_ramp cp_range cp_amp pfd samp bias

@@ -59,15 +59,10 @@ XMclamp VDD clamp_gate VCTRL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4
 XMpretop preset_top en_buf VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRpre preset_top preset VSS rppd w=2u l=33u
 XMpreen preset en_b preset_sink VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* five VBN units wide each, gm/ID 14 at L 2u: 1.2 uA/um
-XMpre1 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre2 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre3 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre4 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre5 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre6 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre7 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-XMpre8 preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* eight units of five VBN units each, gm/ID 14 at L 2u: 1.2 uA/um
+* One instance with m=8, because the units only set the preset current and need not match.
+* It costs one model evaluation, and the kit scales its mismatch by 1/sqrt(m).
+XMpre preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u m=8 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
 * preset switches
 * The pmos halves carry the final approach near VDD - 0.3 V, where the nmos halves are weak,

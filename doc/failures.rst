@@ -65,8 +65,27 @@ Reset pulse spread
 Reset pulse with wire loads
    With wire-load estimates on the PFD's nets, the reset pulse reached 1.05 ns at
    ss, 1.08 V and 105 C, where the gates of the reset path are slowest. A 13 um
-   delay resistor in place of 20 um gives 0.57 to 0.94 ns over the three corners and
-   the crossings.
+   delay resistor in place of 20 um gave 0.57 to 0.94 ns over the three corners and
+   the crossings. With the transistor-level edge cells below it is 10 um (0.55 to
+   0.94 ns).
+
+Reset request read from the set nodes
+   In the transistor-level edge cells, a reset gate reading the set nodes directly
+   kicked back into the later cell's set node and delayed it by 10 to 26 ps, a dead
+   zone of 13.7 ps at tt. The request now reads the buffered set outputs.
+
+Keepers of the edge cells
+   With L = 0.5 um keepers, the set node's slow tail at ss let one cell's timing move
+   the other's edge, a dead zone of 3.1 ps. The keepers are L = 1 um.
+
+Shared reset line
+   With one reset line for both edge cells, the first cell's UP edge coupled into it
+   and moved the second cell's edge by up to 1.4 ps (ss). Each cell has its own reset
+   line, with the NOR's reset device at the rail.
+
+UPB from an inverter
+   Taking UPB as the inverse of UP made it lag by up to 180 ps (ss). UPB is a NAND of
+   the set output and the reset.
 
 Lock detector
 -------------
