@@ -45,20 +45,35 @@ $(LOCKDET): rtl/nutrec_lockdet.sv
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# The other configurations (the drawn VCO's) run beside the receiver's on two cores of their
+# own, because the receiver's run ends on a few long transients that leave cores idle.
+MAIN_CONFIG := signoff/nutrec.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_JOBS ?= 2
+
 signoff: all
-	@status=0; \
-	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    start=$$(date +%s); \
-	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	    echo "wall time of $$config: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	@mkdir -p $(BUILD)/logs
+	@for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f $(BUILD)/logs/$$name.rc; \
+	    ( start=$$(date +%s); \
+	      $(SIGNOFF) run $$config -j $(SIDE_JOBS) > $(BUILD)/logs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/logs/$$name.rc; took=$$(( $$(date +%s) - start )); \
+	      echo "wall time of $$config: $$(( took / 60 )) min $$(( took % 60 )) s" >> $(BUILD)/logs/$$name.log ) & \
+	done; \
+	status=0; start=$$(date +%s); \
+	$(SIGNOFF) run $(MAIN_CONFIG) -j $(JOBS) || status=1; took=$$(( $$(date +%s) - start )); \
+	echo "wall time of $(MAIN_CONFIG): $$(( took / 60 )) min $$(( took % 60 )) s"; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 check: test signoff
 
-cdr16: stimulus rtl
+cdr16: stimulus rtl layout
 	$(SIGNOFF) sim signoff/nutrec.toml cdr16 --corner $(CORNER) --samples 0
 
 # block benches without rows, at the three corners
@@ -104,24 +119,25 @@ $(BUILD)/layout/rhigh.gds: layout/pcell.py
 .PHONY: mismatch
 mismatch: all
 	@mkdir -p $(BUILD)/runs
-	$(SIGNOFF) sim benches/mismatch.toml cdr16 --corner tt_1v20_27C --samples 5 -j 5 \
+	$(SIGNOFF) sim benches/mismatch.toml cdr16 --corner tt_1v20_27C --samples 5 -j 6 \
 	    --out $(BUILD)/runs/mismatch > $(BUILD)/runs/mismatch.log 2>&1; \
-	    status=$$?; grep mismatch_ $(BUILD)/runs/mismatch/spec/values.csv; exit $$status
+	    status=$$?; grep "^row mismatch_" $(BUILD)/runs/mismatch.log; exit $$status
 
 # block benches at the crossings of the supply, temperature and passive ranges, outside CI,
-# two at a time, longest first
+# two at a time, longest first; each log gives the figures, the rows judged and, last, the
+# cells run as schematics
 CROSSING_BENCHES := vco_tune vco_run cmp_ramp cp_range cp_amp pfd samp bias
 CROSSINGS := ss_1v32_m40C ss_1v08_105C ff_1v08_105C ss_1v08_m40C_bcs ff_1v32_105C_wcs
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	@mkdir -p $(BUILD)/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	    xargs -n 2 -P 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
 	        --out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.log 2>&1' || status=1; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	    head -n 1 $(BUILD)/crossings/$$bench.$$corner.log; \
+	    cat $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done; \
 	exit $$status
 

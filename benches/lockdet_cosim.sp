@@ -28,7 +28,10 @@ CWdn dn 0 10f
 * bridges at vdd/2 and the compiled module, with every delay set
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model lockdet d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nutrec_lockdet.vvp"] delay=10p
+* The detector answers 300 ps after its input, longer than the 0.1 ns maximum step, so its
+* output is scheduled in the step that produced it. With 10 ps d_cosim cut the step back to the
+* output, ngspice could land short of it, and Icarus was asked to step back in time.
+.model lockdet d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nutrec_lockdet.vvp"] delay=300p
 Ain [clk en up dn] [clk_d en_d up_d dn_d] to_logic
 Alockdet [clk_d en_d up_d dn_d] [lock_d] lockdet
 Aout [lock_d] [lock] to_analog

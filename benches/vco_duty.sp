@@ -29,42 +29,67 @@ let const.supply = v(vdd)
 setplot const
 let half = supply / 2
 let target = 62.5e-9
-let fast = 0
 save v(ck) i(Vddvco)
 
-* bisection on VCTRL, fixed step count; a run too short for a second
-* rising edge means the period is longer than the target
-let low = 0.45
-let high = supply - 0.05
+* secant search on VCTRL from two settings near 16 MHz; the period is nearly
+* linear in VCTRL, so two or three more runs reach the target within 10 ps
+let setting = vector(10) * 0
+let period = vector(10) * 0
+let setting[0] = supply - 0.3
+let setting[1] = supply - 0.2
+let found = -1
 let i = 0
-while i < 12
-  let mid = (low + high) / 2
-  alterparam vctl = $&mid
+while (i < 10) and (found < 0)
+  let level = setting[i]
+  alterparam vctl = $&level
   reset
-  tran 0.2n 170n
+  tran 0.2n 200n
   let ta = -1
   let tb = -1
   meas tran ta when v(ck)=$&const.half rise=1
   meas tran tb when v(ck)=$&const.half rise=2
-  let fast = 0
   if ta > 0
-    if (tb > ta) and (tb - ta < const.target)
-      let fast = 1
+    if tb > ta
+      let const.period[const.i] = tb - ta
     end
   end
-  let const.fast = fast
   setplot const
   destroy all
-  if fast
-    let high = mid
-  else
-    let low = mid
+  if period[i] le 0
+    echo "error: the VCO does not run at VCTRL = $&level V"
+    let failed = no_such_vector
+    quit 1
+  end
+  if abs(period[i] - target) < 10e-12
+    let found = i
+  end
+  if (found < 0) and (i > 0) and (i < 9)
+    let slope = (period[i] - period[i - 1]) / (setting[i] - setting[i - 1])
+    if abs(slope) < 1e-9
+      echo "error: the period does not move with VCTRL"
+      let failed = no_such_vector
+      quit 1
+    end
+    let next = setting[i] + (target - period[i]) / slope
+    if next < 0.45
+      let next = 0.45
+    end
+    if next > supply - 0.05
+      let next = supply - 0.05
+    end
+    let k = i + 1
+    let setting[k] = next
   end
   let i = i + 1
 end
+if found < 0
+  echo "error: no VCTRL within reach gives 16 MHz"
+  let failed = no_such_vector
+  quit 1
+end
 
 * four periods from the second rising edge
-let vctrl_16m_v = (low + high) / 2
+let vctrl_16m_v = setting[found]
 alterparam vctl = $&vctrl_16m_v
 reset
 tran 0.2n 420n

@@ -6,8 +6,10 @@ Xbias vdd 0 ibias en vbn vbp nutrec_bias
 Ven ensrc 0 pwl(0 0 100n 0 102n {vdd})
 Ren ensrc en 1k
 
-* filter side of VCTRL
-Vctl vset 0 dc 0.88
+* filter side of VCTRL, 0.32 V under VDD (0.88 V at 1.2 V)
+* The period follows VDD - VCTRL, so a level fixed to ground would run the VCO
+* slowest at 1.32 V and count fewer periods there for no fault of its own.
+Vctl vset vdd dc -0.32
 Rctl vset vctrl 10k
 Cctl vctrl vdd 1p
 

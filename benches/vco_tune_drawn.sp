@@ -30,6 +30,10 @@ Xvco vdd 0 vctrl vbn en ck ckb nutrec_vco
 * pump on its own steady supply, bias and filter node, held by a bench source,
 * for its compliance window; the operating points below then see the full
 * supply, not the ramp at t = 0
+* The pump is left out of the transients, where it would double the devices
+* to evaluate, and is read in after them by alterparam and reset.
+.param pump = 0
+.if (pump == 1)
 Vddp vddp 0 {vdd}
 Ibiasp vddp ibiasp 5u
 Xbiasp vddp 0 ibiasp enpump vbnp vbpp nutrec_bias
@@ -45,6 +49,7 @@ Xdn dn dnb vddp 0 sg13g2_inv_1
 Xcp vddp 0 up upb dn dnb enpump vbnp vbpp pctrl pfilt nutrec_cp
 Xlf vddp pctrl pfilt nutrec_lf
 Vpump pctrl 0 0.7
+.endif
 
 * clock loads
 Xckload ckload ck vdd 0 sg13g2_buf_2
@@ -58,7 +63,7 @@ op
 let const.supply = v(level)
 setplot const
 let half = supply / 2
-save v(ck) i(vpump)
+save v(ck)
 
 * comparator and latch delay allowed per crossing: 4 ns at the typical supply, 6 ns at the others
 let budget = 6e-9
@@ -199,6 +204,9 @@ end
 
 * pump current with UP held and with DN held at each step, against the
 * window's middle; its floor and top bound the run of steps within 10%
+alterparam pump = 1
+reset
+save i(vpump)
 let iup = vector(count) * 0
 let idn = vector(count) * 0
 alter Vupin dc = $&supply

@@ -52,7 +52,10 @@ CFdn dn_f VSS 5f
 * the bridges' delays are set, because XSPICE gates default to 1 ns
 .model nutrec_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model nutrec_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model nutrec_lockdet d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nutrec_lockdet.vvp"] delay=10p
+* The detector answers 300 ps after its input, longer than the 0.1 ns maximum step, so its
+* output is scheduled in the step that produced it. With 10 ps d_cosim cut the step back to the
+* output, ngspice could land short of it, and Icarus was asked to step back in time.
+.model nutrec_lockdet d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nutrec_lockdet.vvp"] delay=300p
 Alogic [ck_f en_f up_f dn_f] [ck_d en_d up_d dn_d] nutrec_to_logic
 Alockdet [ck_d en_d up_d dn_d] [lock_d] nutrec_lockdet
 Aanalog [lock_d] [lock_a] nutrec_to_analog

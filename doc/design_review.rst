@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
-reading of the plan later added two cases, S1 and S2. Each row gives the failing case found in the plan, its
-severity, the fix, and the test or run that covers it with its status. Unless a row says otherwise, a figure comes
-from the schematic netlists (no layout exists yet) and from ``signoff sim signoff/nutrec.toml BENCH --corner CORNER``
-at the corner named.
+reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
+L3. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
+Unless a row says otherwise, a figure comes from the run folders of ``signoff run signoff/nutrec.toml`` at commit
+a30bf41, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
+schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -28,40 +29,46 @@ at the corner named.
        the sampled-data margin at 8 Mbit/s was 40 degrees (tt) and 27 degrees (ff) against 58 to 66 from the
        continuous-time equations.
      - blocks pm_8m
-     - Filter chosen with tau_p near T/2 at 8 Mbit/s (Icp 2 uA, R 80 kOhm, C1 30 pF, C2 0.85 pF), and loop_pm
-       analyses the loop per symbol at the read instants.
-     - Not built. loop_pm, its tests and the model's phase step are in signoff/pending.
+     - Filter chosen with tau_p near T/2 at 8 Mbit/s (Icp 2 uA, R 80 kOhm, C1 30 pF), then C2 lowered from 0.85
+       to 0.65 pF once the load on VCTRL was measured, and the loop analysed per symbol at the read instants.
+     - model/loop_margin.py with figures from vco_tune and vctrl_load (Loop phase margin): at least 52.0 degrees
+       over the corners with the extracted VCO's gain, 16 Mbit/s at ss being the worst. The rows pm_8m and pm_16m
+       (loop_pm) are not built yet and are in signoff/pending.
    * - R3
      - LOCK rises once the phase error is below half a symbol, so with a slow filter the sampling point at
        flag + 32 reached 0.67 to 0.78 UI at ss, against 0.75 UI where a 1 falls.
      - risks ber_16m at ss
      - Design limit of 0.5 +/- 0.15 UI at flag + 32, which bounds R C1 to about 2.5 us.
-     - cdr16 and cdr8 print sample_pos_ui: 0.589 and 0.505 UI at tt, 0.511 and 0.504 UI at
-       ff. The slow corner gives no figure yet (its transients stop early). The model sweep is not built (model_lock in
-       signoff/pending).
+     - cdr16 and cdr8 print sample_pos_ui at flag + 32 and sample_pos_end_ui at the window's end. cdr16: 0.605
+       and 0.513 UI (tt), 0.640 and 0.523 (ss), 0.531 and 0.511 (ff). cdr8: 0.506 and 0.505 (tt), 0.503 and
+       0.508 (ss), 0.505 and 0.505 (ff). Met at every corner, with 0.01 UI to spare at ss. Five mismatch samples of cdr16 at tt
+       give 0.597 to 0.608 UI at flag + 32 (Mismatch in the loop).
    * - R4
      - At ss, 1.08 V, the planned VCTRL window gave exactly the ratio that 6.4 to 20 MHz needs, and ramp-node
        parasitics pushed fmax below 20 MHz.
      - blocks vco_fmin, vco_fmax at ss
      - Window widened to 0.45 V through VDD - 0.12 V, and T0 near 250 ns/V including ramp-node parasitics.
-     - vco_tune at ss: fmin 5.45 MHz, fmax 36.0 MHz, T0 270 ns/V, comparators working from 0.325 V to 1.06 V and
-       the pump from 0.425 V to 1.00 V. The crossing runs are not run yet (crossings in signoff/pending).
+     - vco_tune on the extracted VCO: fmin 4.55, 5.04 and 4.15 MHz and fmax 29.9, 33.0 and 33.1 MHz at tt, ss
+       and ff, T0 265, 292 and 241 ns/V. At ss the comparators work from 0.35 V to 1.06 V and the pump from
+       0.425 V to 1.00 V. At the five crossings (``make crossings``, Crossing corners) fmin is at most 5.93 MHz
+       (ss, 1.08 V, -40 C, bcs passives) and fmax at least 26.8 MHz (ff, 1.32 V, 105 C, wcs passives).
    * - R5
      - An NMOS pair with a PMOS diode or mirror load stops about 0.25 V below VDD at ss, -40 C, which would cap
        fmax near 12.7 MHz.
      - blocks vco_fmax at ss
      - Comparator and pump amplifier inputs are NMOS pairs into PMOS current sources with folded cascodes.
-     - ``signoff sim benches/blocks.toml cmp_ramp`` from 0.4 V to VDD - 0.05 V with the real ramp: td 3.36 to
-       4.25 ns at ss, 2.36 to 3.49 ns at ff. cp_amp at both ends of the window: phase margin 75.8 and 74.7 degrees
-       (tt), 82.0 and 79.9 (ss), 69.6 and 71.2 (ff).
+     - ``signoff sim benches/blocks.toml cmp_ramp`` (schematic comparator) from 0.4 V to VDD - 0.05 V with the
+       real ramp: td 3.04 to 4.09 ns at tt, 3.36 to 4.25 ns at ss, 2.36 to 3.49 ns at ff. cp_amp at both ends of
+       the window: phase margin 74.3 and 73.3 degrees (tt), 80.9 and 78.6 (ss), 67.7 and 69.8 (ff).
    * - R6
      - The ramp falls at 8 mV/ns, so a weak-inversion pair and a rail-swing first stage need 7 to 10 ns against a
        td budget of 3 to 5 ns.
      - risks vco_fmax, model_lock_agree
      - First-stage swing clamped near the second stage's threshold. td at most 4 ns (tt) and 6 ns (ss), measured
        with the real ramp into the latch.
-     - cmp_ramp: td at most 4.09 ns (tt) and 4.25 ns (ss). vco_tune's fitted td: 3.16 ns (tt), 3.10 ns (ss),
-       2.86 ns (ff). model_lock with that td is not built.
+     - vco_tune's fitted td on the extracted VCO: 3.51 ns (tt), 3.55 ns (ss), 3.09 ns (ff). The schematic
+       comparator alone in cmp_ramp reaches 4.09 ns at tt at the top of its common-mode sweep. model_lock is not
+       built.
    * - R7
      - vco_tune took fmin at the pump's lowest compliant VCTRL, where the comparators no longer switch, and
        printed 0 MHz, which passes a 6.4 MHz maximum.
@@ -76,29 +83,55 @@ at the corner named.
      - risks lock_16m
      - A preset driver forces VCTRL and the R-C1 junction while EN is low. The receiver decks start both nodes
        at a rail.
-     - cdr16 starts at VSS and cdr8 at VDD at every corner. Both lock and recover every bit at tt and ff. At
-       ss both lock and then stop early in ngspice (open). ``make rails`` adds cdr16 from VDD: at ss it locks
-       and stops at 6.49 us in the same way. At tt it locks in 36.3 symbols with 0 bit errors, as from VSS,
-       because the preset settles both nodes before EN rises. ``make idle`` was started once and stopped
-       unfinished for lack of run time, so its result is not recorded (idle_run in signoff/pending).
+     - cdr16 starts at VSS and cdr8 at VDD, and both lock and recover every bit at every corner (lock in 40.3,
+       70.3 and 32.2 symbols for cdr16, 46.2, 32.2 and 56.3 for cdr8, at tt, ss and ff).
+       The result of ``make idle`` is not recorded yet (idle_run in signoff/pending).
    * - R9
      - The planted fault of swapped comparator inputs either stalls the VCO (no catch) or passes fmax, and a
        schematic patch never reaches the drawn VCO.
      - the faults check would fail
      - Each fault's outcome is worked out before its row is named, and a VCO fault goes into the layout script.
-     - Not built. The four planted faults are in signoff/pending.
+     - Two faults are built. The pump amplifier's compensation capacitor at a tenth of its size gives cp_amp_pm of
+       -4.4, 3.4 and -9.6 degrees at tt, ss and ff, caught by that row. One ramp capacitor unit drawn without its
+       vias leaves its top plate floating, caught by LVS (53 nets against 52). C2 at ten times its value and the
+       lock count of 31 are not built (signoff/pending).
    * - S1
      - With EN tied high, VCTRL comes up at VDD with the filter. If both comparators then read as crossed the
        latch stops, the first DIN edge sets UP, and only an RCLK edge could clear it, so the receiver hangs.
      - hang at power-up
      - Each comparator is held untripped outside its own half-period, so the latch never sees both trips, and
        the VCO must run at every VCTRL up to VDD.
-     - vco_tune ends with EN following the supply and VCTRL at VDD: 84.8 MHz (tt), 86.8 MHz (ss), 80.5 MHz
-       (ff). cdr16_pwrup ramps the supply with EN tied to it (row power_up_en_high): at tt it locks in
-       88.9 symbols and recovers all 127 bits.
+     - vco_tune ends with EN following the supply and VCTRL at VDD: 75.1 MHz (tt), 74.4 MHz (ss), 73.3 MHz (ff)
+       on the extracted VCO. cdr16_pwrup ramps the supply with EN tied to it (row power_up_en_high): at tt it locks in
+       79.9 symbols and recovers all 127 bits (``signoff sim signoff/nutrec.toml cdr16_pwrup``, present cells).
    * - S2
      - loop_pm took R, C1 and C2 from the netlist, without passive corners or the capacitance of the comparator
        inputs, pump switches, amplifier input and wiring on VCTRL, so a margin below 50 degrees could pass.
      - pm_8m, pm_16m could pass while missed
      - R, C1 and C2 come from an AC run of the filter connected to the pump and the VCO at each corner.
-     - Not built. The rule stands in the loop_pm entry of signoff/pending.
+     - vctrl_load fits R, C1 and C2 at each corner (load 0.146 to 0.152 pF), and model/loop_margin.py takes them
+       (R2). The rows pm_8m and pm_16m are not built, and the rule stands in the loop_pm entry of signoff/pending.
+   * - L1
+     - The slow corner's whole-receiver transients stopped with 'timestep too small' after lock, which was put down
+       to the co-simulated lock detector. ngspice restarts Newton from a diverged iterate on the kit's OSDI models,
+       and a 1 ns step could cross a latch transition.
+     - no figure at ss for four binding rows
+     - Maximum step of 0.1 ns in the receiver decks and the print step or less elsewhere (Design failures, Newton
+       restarted from a diverged iterate).
+     - vco_run (VCO and bias, 8 us, own row vco_runs_8us): 86, 79 and 95 periods at tt, ss and ff. kit_latch_1ns
+       (kit devices alone) stops at 11.84 us at ss, and kit_latch at 0.2 ns runs 40 us. cdr16 and cdr8 run to
+       their end at every corner.
+   * - L2
+     - A whole-receiver run took up to 104 minutes, so CI could not hold the slow corner and the extracted VCO.
+     - CI over its budget
+     - Tolerances chosen against a reltol 1e-4, trtol 1 reference, fewer transistors in the detector and
+       sampler, and the drawn VCO's configuration run beside the receiver's.
+     - cdr8 takes 41 to 46 minutes and cdr16 25 to 29 minutes, against 25. Still missed after three attempts,
+       listed as run_time in signoff/pending.
+   * - L3
+     - After lock the recovered clock settles with a time constant near R C1 (about 46 symbols), so the sampling
+       point moves from 0.59 to 0.51 UI within the counted window, and a figure at flag + 32 alone hides it.
+     - sampling margin misread
+     - The measurement prints the sampling point at flag + 32 and at the window's end, and the filter keeps R C1
+       at 2.4 us.
+     - tests/test_cdr_measure.py holds both figures to known answers. The figures are in R3.

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a cut that did not work, with its cause and the fix that replaced it.
-All were seen in ngspice on the schematic at the corner named.
+All were seen in ngspice at the corner named, on the schematic unless the entry names the drawn VCO or its extraction.
 
 Bias and mirrors
 ----------------
@@ -147,14 +147,46 @@ Comparator delay with wire loads
    About 12 fF of wire per comparator raised td at VCTRL = 0.7 V from 3.06 to 4.30 ns
    at tt, over the 4 ns budget, so vco_tune rejected the VCO there. The second-stage
    output (4.5 fF, 1.55 ns) and the clamped first stage (1.5 fF, 0.75 ns) account for
-   most of it.
+   most of it. The drawn VCO places each comparator against the latch, and its
+   extracted netlist gives td = 3.51 ns at tt, 3.55 ns at ss and 3.09 ns at ff
+   (vco_tune_drawn, signoff run of the drawn VCO's configuration).
 
 Lowest frequency with bcs capacitors
-   At ss, 1.08 V and -40 C with bcs capacitors (a crossing), fmin is 6.41 MHz against
-   at most 6.4, because T0 falls to 225 ns/V while the floor clamp holds the pump's
-   floor at 0.425 V. A 4 um clamp sense device would lower the floor to 0.395 V, but
-   it would put the clamp at 0.26 V at ff, below the comparators' known range, so it
-   was not taken.
+   At ss, 1.08 V and -40 C with bcs capacitors (a crossing), the VCO schematic with
+   wire estimates gave fmin = 6.41 MHz against at most 6.4, because T0 fell to
+   225 ns/V while the floor clamp held the pump's floor at 0.425 V. A 4 um clamp sense
+   device would have lowered the floor to 0.395 V, but would have put the clamp at
+   0.26 V at ff, below the comparators' known range. The drawn VCO carries more
+   ramp-node capacitance than was estimated, and its extraction gives T0 = 247 ns/V
+   and fmin = 5.93 MHz there (Crossing corners).
+
+Fixed control level in vco_run
+   vco_run held VCTRL at 0.88 V from ground. At 1.32 V with wcs capacitors (a
+   crossing) the VCO then ran at about 7.5 MHz and counted 59 periods against the
+   row's 60, although it never stopped. The period follows VDD - VCTRL, so the bench
+   now holds VCTRL 0.32 V under VDD, which is 0.88 V at 1.2 V as before.
+
+VCO layout
+----------
+
+First floorplan
+   With the comparators beside the capacitor array, their first-stage and output
+   nets carried 14 and 28 fF, and the extracted td was 8.2 ns at tt. Each comparator
+   now sits against the latch with its output on short Metal3 tracks (2.7 and 2.3 fF).
+
+Ramp coupling
+   The ramp net of A ran beside the latch's run input of B over its length, with
+   20 fF between them, which moved B's trip point with A's ramp. The two bands are now
+   separated by supply-shielded tracks.
+
+Net-name slips
+   A rename joined the first-stage nets of comparators A and B, and the rhigh riser
+   was labelled with the wrong net. LVS found both as a net-count mismatch.
+
+Spacing and area rules
+   The first drawing broke the Metal3 end-of-line spacing (M3.e) and the Metal2
+   minimum area (M2.d) at the comparator outputs. The tracks were widened and
+   extended.
 
 Whole receiver and testbenches
 ------------------------------
@@ -220,6 +252,36 @@ Whole-receiver run time
    at 0.1 ns gave 275 in the first 2.8 us after EN. The
    whole-receiver decks therefore run at 0.1 ns, reltol 1e-3 and trtol 7 (set with
    xtrtol). The block benches keep reltol 1e-4.
+
+   Even so, cdr8 takes 41 to 46 minutes and cdr16 25 to 29 minutes with six runs
+   sharing eight cores, against a budget of 25 minutes a run. ngspice's own count
+   (rusage) for the first 5 us of cdr16 at tt gives 412 of 471 s in device loading,
+   for 312 PSP instances, so only fewer iterations or fewer devices can shorten a run.
+   The detector's edge cells and the sampler were rebuilt with 46 and 20 fewer
+   transistors (Logic cells at transistor level). A 0.2 ns step at the loose
+   tolerance would save another 26% of the iterations and keeps the figures, but it
+   brings back the diverging Newton iterates that stopped the runs (1005 beyond 5 V
+   in 3 us at tt, against 24 at 0.1 ns), so it was not taken. The extraction keeps
+   the drawn VCO's split fingers as separate devices (113 against 92 distinct ones).
+   The budget is therefore still missed and is listed as pending.
+
+vco_tune run time
+   vco_tune held the pump, its bias and its filter (about 110 transistors) in every
+   transient of its sweep, although only its operating points read them, so each
+   transient evaluated twice the VCO's devices. The pump is now read into the deck by
+   alterparam and reset after the transients.
+
+Co-simulation asked to step back
+   cdr16 and cdr8 at tt, the idle-line run and four of five mismatch samples printed
+   'Error: time reversal ... in Icarus Shim VPI' at the instant LOCK rose (4.520 us in
+   cdr16), and signoff took no figure from them. The run itself went on to its end.
+   The detector's output came 10 ps after its input, less than a step, so d_cosim cut
+   the step back to the output with a breakpoint 3.3 ps after it. ngspice landed 2.9
+   ps short of the output, and d_cosim then moved the co-simulator's target back in
+   time, which Icarus cannot follow. The detector now answers 300 ps after its input,
+   longer than the 0.1 ns maximum step, so its output is scheduled in the step that
+   produced it and no step is cut. The first 4.8 us of cdr16 at tt shows the message
+   with 10 ps and not with 300 ps, and LOCK rises 0.29 ns later.
 
 Operating point from the rail at ss
    With the .ic at VSS the slow corner's operating point failed with the default

@@ -38,50 +38,90 @@ linear in VDD - VCTRL. The loop filter returns to VDD for the same reason, so a 
 
 ## Results
 
-The figures below come from `signoff sim signoff/nutrec.toml BENCH --corner CORNER`, one run for each bench and
-corner on 2026-12-21, on the schematic netlists with estimated wire loads (no block is drawn yet, so no figure is from
-an extracted layout). CI runs the same benches through `signoff run` and prints its own table. Rows that the
-specification judges on the extracted VCO are held to the schematic until the VCO is drawn.
+The figures come from the run folders of one `signoff run signoff/nutrec.toml` at commit a30bf41, with the VCO
+simulated from its extracted layout and every other block from its schematic with estimated wire loads. That run
+was stopped before cdr20 and cdr16_pwrup ended. cdr16_pwrup and vco_run come from `signoff sim signoff/nutrec.toml
+BENCH` with the present cells. Since a30bf41 the lock detector answers 300 ps after its input in place of 10 ps
+(Design failures, Co-simulation asked to step back), which moves LOCK by 0.29 ns. CI prints its own table on every
+landing.
 
 | Row | Limit | tt 1.20 V 27 C | ss 1.08 V -40 C | ff 1.32 V 105 C | Status |
 |---|---|---|---|---|---|
-| ber_8m (bits) | 0 | 0 | no figure | 0 | open at ss |
-| ber_16m (bits) | 0 | 0 | no figure | 0 | open at ss |
-| lock_16m (symbols) | at most 250 | 36.3 | no figure | 32.1 | open at ss |
-| period_pp_16m (% UI) | at most 8 | 0.218 | no figure | 0.037 | open at ss |
-| power_16m (uW) | at most 80 | 48.1 | | | met |
+| ber_8m (bits) | 0 | 0 | 0 | 0 | met |
+| ber_16m (bits) | 0 | 0 | 0 | 0 | met |
+| lock_16m (symbols) | at most 250 | 40.3 | 70.3 | 32.2 | met |
+| period_pp_16m (% UI) | at most 8 | 0.365 | 0.337 | 0.218 | met |
+| power_16m (uW) | at most 80 | 49.2 | | | met |
 | function_tt (bits) | 0 | 0 | | | met |
-| vco_fmin (MHz) | at most 6.4 | 4.95 | 5.45 | 4.55 | met on the schematic |
-| vco_fmax (MHz) | at least 20 | 32.5 | 36.0 | 36.0 | met on the schematic |
-| vco_half_period (% of period, 3 sigma of 30) | -10 to 10 | 3.98 | | | met on the schematic |
-| cp_amp_pm (deg) | at least 60 | 74.7 | 79.9 | 69.6 | met |
+| vco_fmin (MHz) | at most 6.4 | 4.55 | 5.04 | 4.15 | met |
+| vco_fmax (MHz) | at least 20 | 29.9 | 33.0 | 33.1 | met |
+| vco_half_period (% of period, mean +/- 3 sigma of 30) | -10 to 10 | -4.52 to 5.07 | | | met |
+| cp_amp_pm (deg, schematic) | at least 60 | 73.3 | 78.6 | 67.7 | met |
 | power_up_en_high (bits, own row) | 0 | 0 | | | met |
-| ber_20m_tt (bits, stretch) | 0 | 0 | | | met |
-| power_16m_stretch (uW, stretch) | at most 40 | 48.1 | | | missed |
+| vco_runs_8us (periods, own row) | at least 60 | 86 | 79 | 95 | met |
+| ber_20m_tt (bits, stretch) | 0 | no figure in these runs | | | run in CI |
+| power_16m_stretch (uW, stretch) | at most 40 | 49.2 | | | missed |
 | pm_8m, pm_16m, model_lock_agree | | | | | not built |
 | lockdet_bench, lockdet_reset, lockdet slack and route | | | | | not built |
 
-At the slow corner ngspice stops both whole-receiver transients with 'timestep too small' after LOCK has risen, so
-those rows have no figure yet. The sampling position at flag + 32 is 0.589 UI (cdr16) and 0.505 UI (cdr8) at tt,
-0.511 UI (cdr16) and 0.504 UI (cdr8) at ff, and 0.643 UI (cdr20) at tt. The 8 Mbit/s receiver locks in 54.2
-symbols at tt and 65.3 at ff.
+The drawn VCO's own configuration, `signoff run signoff/nutrec_vco.toml`, ends SIGNOFF PASS: zero DRC errors, an
+LVS match (111 devices, 7 ports), and fmax of 29.88, 32.97 and 33.14 MHz on the extracted netlist at tt, ss and ff,
+with its bias, pump and filter as schematics. The layout is 205 um by 79.1 um.
+
+![VCO layout](doc/nutrec_vco_layout.png)
+
+The sampling point, as a fraction of the symbol after the data edge, is a design figure with a limit of 0.5 +/-
+0.15 UI at flag + 32. It settles with a time constant near R C1, so it is given at flag + 32 and at the window's
+end:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| cdr16 | 0.605, 0.513 | 0.640, 0.523 | 0.531, 0.511 |
+| cdr8 | 0.506, 0.505 | 0.503, 0.508 | 0.505, 0.505 |
+
+The 8 Mbit/s receiver locks in 46.2 symbols at tt, 32.2 at ss and 56.3 at ff. Five mismatch samples of cdr16 at tt
+(`make mismatch`) give 0 bit errors, lock in 39.3 to 43.3 symbols and a sampling point of 0.597 to 0.608 UI at
+flag + 32 (Mismatch in the loop). The loop's phase margin is not yet a row. The model of Loop phase margin
+gives 52.0 degrees at its worst (16 Mbit/s, ss) with the extracted VCO's gain.
+
+### Run time
+
+Each whole-receiver transient runs at a 0.1 ns maximum step, reltol 1e-3 and trtol 7, and nearly all of its time
+is the evaluation of 312 PSP transistors. The wall times below come from the same run (six runs at a time on eight
+cores, with two other simulations beside them):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| cdr16 | 26 min | 29 min | 25 min |
+| cdr8 | 44 min | 41 min | 46 min |
+| vco_tune (before the pump left its transients) | 15 min | 14 min | 15 min |
+
+The budget of 25 minutes a run is missed by cdr8 at every corner and by cdr16 at tt and ss. It is listed in
+`signoff/pending` with the three attempts made (Design failures, Whole-receiver run time). `make signoff` runs the
+drawn VCO's configuration beside the receiver's and prints each configuration's wall time.
 
 ## Running it
 
 On a fresh machine with the tools below, from a clone:
 
-    make cdr16        # the whole receiver at 16 Mbit/s, typical corner (about 30 min): lock time, bit errors, period spread, power
+    make cdr16        # the whole receiver at 16 Mbit/s, typical corner (about 25 min): lock time, bit errors, period spread, power
     .ci/run           # installs the Python packages, builds, runs the tests and the sign-off (make check)
 
-A whole `signoff run` takes about 105 minutes on 8 cores, against an aim of 30 minutes, because the whole-receiver
-transients run at reltol = 1e-4 (see the design failures). `make test` runs the measurement tests alone. `make blocks` runs the block benches of `benches/blocks.toml` at the
-three corners, `make rails` runs the 16 Mbit/s receiver from each rail at the typical and slow corners, and
-`make idle` runs a lock after 20 us of idle line and 2 us of EN low. These three are kept out of CI for their run time.
+`make test` runs the measurement and model tests alone, and `make layout` writes the VCO's GDS. The targets below
+are kept out of CI for their run time, and their results are recorded in doc/:
+
+| Target | Runs |
+|---|---|
+| make blocks | the block benches of benches/blocks.toml at the three corners |
+| make crossings | each block's shortest bench at five crossings of supply, temperature and passives (Crossing corners) |
+| make mismatch | cdr16 at tt with five mismatch samples |
+| make rails | cdr16 started from each rail at tt and ss |
+| make idle | a lock after 20 us of idle line and 2 us of EN low |
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, Icarus Verilog 13, Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT`,
-and `signoff`, the sign-off tool that judges every figure against the specification's limits in
+The project needs ngspice 45 with OSDI, Icarus Verilog 13, KLayout, Python 3 with NumPy and gdstk, the IHP SG13G2
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification's limits in
 `signoff/nutrec.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending` with its reason, and that list is printed by CI.
 
@@ -90,9 +130,11 @@ every failing item is listed in `signoff/pending` with its reason, and that list
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file, and the top level nutrec_top |
+| layout/ | the VCO's layout script |
+| model/ | the per-symbol loop model |
 | rtl/ | the lock detector |
 | benches/ | ngspice decks and their measurement scripts |
 | tools/ | gm/ID, threshold and delay tables from kit sweeps, and the line stimulus |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design review and design failures |
+| tests/ | tests of the measurement and model code, and the planted faults |
+| doc/ | design review, design failures, loop margin, crossings, logic cells |
