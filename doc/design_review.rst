@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
 reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
 L3. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
-Unless a row says otherwise, a figure comes from the run folders of ``signoff run signoff/nutrec.toml`` at commit
-a30bf41, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
+Unless a row says otherwise, a figure comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
+b0f495f, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
 schematics with estimated wire loads.
 
 .. list-table::
@@ -40,8 +40,8 @@ schematics with estimated wire loads.
      - risks ber_16m at ss
      - Design limit of 0.5 +/- 0.15 UI at flag + 32, which bounds R C1 to about 2.5 us.
      - cdr16 and cdr8 print sample_pos_ui at flag + 32 and sample_pos_end_ui at the window's end. cdr16: 0.605
-       and 0.513 UI (tt), 0.640 and 0.523 (ss), 0.531 and 0.511 (ff). cdr8: 0.506 and 0.505 (tt), 0.503 and
-       0.508 (ss), 0.505 and 0.505 (ff). Met at every corner, with 0.01 UI to spare at ss. Five mismatch samples of cdr16 at tt
+       and 0.513 UI (tt), 0.640 and 0.523 (ss), 0.531 and 0.512 (ff). cdr8: 0.506 and 0.505 (tt), 0.502 and
+       0.508 (ss), 0.504 and 0.505 (ff). Met at every corner, with 0.01 UI to spare at ss. Five mismatch samples of cdr16 at tt
        give 0.597 to 0.608 UI at flag + 32 (Mismatch in the loop).
    * - R4
      - At ss, 1.08 V, the planned VCTRL window gave exactly the ratio that 6.4 to 20 MHz needs, and ramp-node
@@ -84,8 +84,10 @@ schematics with estimated wire loads.
      - A preset driver forces VCTRL and the R-C1 junction while EN is low. The receiver decks start both nodes
        at a rail.
      - cdr16 starts at VSS and cdr8 at VDD, and both lock and recover every bit at every corner (lock in 40.3,
-       70.3 and 32.2 symbols for cdr16, 46.2, 32.2 and 56.3 for cdr8, at tt, ss and ff).
-       The result of ``make idle`` is not recorded yet (idle_run in signoff/pending).
+       70.4 and 32.2 symbols for cdr16, 46.2, 32.2 and 56.3 for cdr8, at tt, ss and ff).
+       ``make idle`` (tt): after 20 us of idle line and 2 us of EN low the receiver locks again in 42.7
+       symbols. That run ends 40 symbols after the second flag, so its bit-error figure (120 of the 127-symbol
+       window) mostly counts symbols that it did not reach, and bit errors after an idle line are not measured.
    * - R9
      - The planted fault of swapped comparator inputs either stalls the VCO (no catch) or passes fmax, and a
        schematic patch never reaches the drawn VCO.
@@ -103,7 +105,7 @@ schematics with estimated wire loads.
        the VCO must run at every VCTRL up to VDD.
      - vco_tune ends with EN following the supply and VCTRL at VDD: 75.1 MHz (tt), 74.4 MHz (ss), 73.3 MHz (ff)
        on the extracted VCO. cdr16_pwrup ramps the supply with EN tied to it (row power_up_en_high): at tt it locks in
-       79.9 symbols and recovers all 127 bits (``signoff sim signoff/nutrec.toml cdr16_pwrup``, present cells).
+       79.9 symbols and recovers all 127 bits.
    * - S2
      - loop_pm took R, C1 and C2 from the netlist, without passive corners or the capacitance of the comparator
        inputs, pump switches, amplifier input and wiring on VCTRL, so a margin below 50 degrees could pass.
@@ -126,8 +128,8 @@ schematics with estimated wire loads.
      - CI over its budget
      - Tolerances chosen against a reltol 1e-4, trtol 1 reference, fewer transistors in the detector and
        sampler, and the drawn VCO's configuration run beside the receiver's.
-     - cdr8 takes 41 to 46 minutes and cdr16 25 to 29 minutes, against 25. Still missed after three attempts,
-       listed as run_time in signoff/pending.
+     - In the ``.ci/run`` of b0f495f (58.5 minutes in all) cdr8 took 44 to 50 minutes and cdr16 32 to 35
+       minutes, against 25. Still missed after three attempts, listed as run_time in signoff/pending.
    * - L3
      - After lock the recovered clock settles with a time constant near R C1 (about 46 symbols), so the sampling
        point moves from 0.59 to 0.51 UI within the counted window, and a figure at flag + 32 alone hides it.

@@ -253,8 +253,10 @@ Whole-receiver run time
    whole-receiver decks therefore run at 0.1 ns, reltol 1e-3 and trtol 7 (set with
    xtrtol). The block benches keep reltol 1e-4.
 
-   Even so, cdr8 takes 41 to 46 minutes and cdr16 25 to 29 minutes with six runs
-   sharing eight cores, against a budget of 25 minutes a run. ngspice's own count
+   Even so, cdr8 took 41 to 46 minutes and cdr16 25 to 29 minutes in a signoff run of
+   commit a30bf41 with six runs sharing eight cores, and 44 to 50 and 32 to 35
+   minutes in the .ci/run of commit b0f495f with ten, against a budget of 25 minutes
+   a run. ngspice's own count
    (rusage) for the first 5 us of cdr16 at tt gives 412 of 471 s in device loading,
    for 312 PSP instances, so only fewer iterations or fewer devices can shorten a run.
    The detector's edge cells and the sampler were rebuilt with 46 and 20 fewer

@@ -38,28 +38,26 @@ linear in VDD - VCTRL. The loop filter returns to VDD for the same reason, so a 
 
 ## Results
 
-The figures come from the run folders of one `signoff run signoff/nutrec.toml` at commit a30bf41, with the VCO
-simulated from its extracted layout and every other block from its schematic with estimated wire loads. That run
-was stopped before cdr20 and cdr16_pwrup ended. cdr16_pwrup and vco_run come from `signoff sim signoff/nutrec.toml
-BENCH` with the present cells. Since a30bf41 the lock detector answers 300 ps after its input in place of 10 ps
-(Design failures, Co-simulation asked to step back), which moves LOCK by 0.29 ns. CI prints its own table on every
-landing.
+The figures come from one `.ci/run` (`make check`) of commit b0f495f on a clean clone, on eight cores, read from its
+report and run folders. The VCO is simulated from its extracted layout, and every other block from its schematic
+with estimated wire loads. signoff labels these rows 'on the schematic', because each bench also holds schematic
+cells beside the drawn VCO. CI prints its own table on every landing.
 
 | Row | Limit | tt 1.20 V 27 C | ss 1.08 V -40 C | ff 1.32 V 105 C | Status |
 |---|---|---|---|---|---|
 | ber_8m (bits) | 0 | 0 | 0 | 0 | met |
 | ber_16m (bits) | 0 | 0 | 0 | 0 | met |
-| lock_16m (symbols) | at most 250 | 40.3 | 70.3 | 32.2 | met |
-| period_pp_16m (% UI) | at most 8 | 0.365 | 0.337 | 0.218 | met |
+| lock_16m (symbols) | at most 250 | 40.3 | 70.4 | 32.2 | met |
+| period_pp_16m (% UI) | at most 8 | 0.349 | 0.313 | 0.210 | met |
 | power_16m (uW) | at most 80 | 49.2 | | | met |
 | function_tt (bits) | 0 | 0 | | | met |
 | vco_fmin (MHz) | at most 6.4 | 4.55 | 5.04 | 4.15 | met |
 | vco_fmax (MHz) | at least 20 | 29.9 | 33.0 | 33.1 | met |
-| vco_half_period (% of period, mean +/- 3 sigma of 30) | -10 to 10 | -4.52 to 5.07 | | | met |
+| vco_half_period (% of period, mean +/- 3 sigma of 30) | -10 to 10 | -4.53 to 5.07 | | | met |
 | cp_amp_pm (deg, schematic) | at least 60 | 73.3 | 78.6 | 67.7 | met |
 | power_up_en_high (bits, own row) | 0 | 0 | | | met |
 | vco_runs_8us (periods, own row) | at least 60 | 86 | 79 | 95 | met |
-| ber_20m_tt (bits, stretch) | 0 | no figure in these runs | | | run in CI |
+| ber_20m_tt (bits, stretch) | 0 | 0 | | | met |
 | power_16m_stretch (uW, stretch) | at most 40 | 49.2 | | | missed |
 | pm_8m, pm_16m, model_lock_agree | | | | | not built |
 | lockdet_bench, lockdet_reset, lockdet slack and route | | | | | not built |
@@ -76,10 +74,13 @@ end:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| cdr16 | 0.605, 0.513 | 0.640, 0.523 | 0.531, 0.511 |
-| cdr8 | 0.506, 0.505 | 0.503, 0.508 | 0.505, 0.505 |
+| cdr16 | 0.605, 0.513 | 0.640, 0.523 | 0.531, 0.512 |
+| cdr8 | 0.506, 0.505 | 0.502, 0.508 | 0.504, 0.505 |
+| cdr20 | 0.644, 0.521 | | |
+| cdr16_pwrup | 0.415, 0.510 | | |
 
-The 8 Mbit/s receiver locks in 46.2 symbols at tt, 32.2 at ss and 56.3 at ff. Five mismatch samples of cdr16 at tt
+The 8 Mbit/s receiver locks in 46.2 symbols at tt, 32.2 at ss and 56.3 at ff, the 20 Mbit/s receiver in 63.8 at tt,
+and the receiver powered up with EN tied to VDD in 79.9 at tt. Five mismatch samples of cdr16 at tt
 (`make mismatch`) give 0 bit errors, lock in 39.3 to 43.3 symbols and a sampling point of 0.597 to 0.608 UI at
 flag + 32 (Mismatch in the loop). The loop's phase margin is not yet a row. The model of Loop phase margin
 gives 52.0 degrees at its worst (16 Mbit/s, ss) with the extracted VCO's gain.
@@ -87,18 +88,23 @@ gives 52.0 degrees at its worst (16 Mbit/s, ss) with the extracted VCO's gain.
 ### Run time
 
 Each whole-receiver transient runs at a 0.1 ns maximum step, reltol 1e-3 and trtol 7, and nearly all of its time
-is the evaluation of 312 PSP transistors. The wall times below come from the same run (six runs at a time on eight
-cores, with two other simulations beside them):
+is the evaluation of 312 PSP transistors. In the run above, `make check` took 58.5 minutes, of which `signoff run
+signoff/nutrec.toml` took 57 min 20 s and `signoff run signoff/nutrec_vco.toml`, beside it on two cores, 20 min 38 s.
+Ten simulations shared the eight cores, and the idle-line run of `make idle` took one more for the first 42 minutes.
+Each run's wall time:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| cdr16 | 26 min | 29 min | 25 min |
-| cdr8 | 44 min | 41 min | 46 min |
-| vco_tune (before the pump left its transients) | 15 min | 14 min | 15 min |
+| cdr16 | 32.0 min | 34.9 min | 31.9 min |
+| cdr8 | 48.3 min | 44.4 min | 50.3 min |
+| cdr20 | 25.7 min | | |
+| cdr16_pwrup | 28.9 min | | |
+| vco_tune | 11.1 min | 10.7 min | 10.3 min |
+| vco_run | 3.5 min | 3.8 min | 3.3 min |
+| vco_duty (30 samples) | 0.8 min each | | |
 
-The budget of 25 minutes a run is missed by cdr8 at every corner and by cdr16 at tt and ss. It is listed in
-`signoff/pending` with the three attempts made (Design failures, Whole-receiver run time). `make signoff` runs the
-drawn VCO's configuration beside the receiver's and prints each configuration's wall time.
+The budget of 25 minutes a run is missed by every whole-receiver run. It is listed in `signoff/pending` with the
+three attempts made (Design failures, Whole-receiver run time).
 
 ## Running it
 
