@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
 reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
-L3. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
+L4. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
 Unless a row says otherwise, a figure comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
 b0f495f, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
 schematics with estimated wire loads.
@@ -137,3 +137,12 @@ schematics with estimated wire loads.
      - The measurement prints the sampling point at flag + 32 and at the window's end, and the filter keeps R C1
        at 2.4 us.
      - tests/test_cdr_measure.py holds both figures to known answers. The figures are in R3.
+   * - L4
+     - The co-simulated lock detector answered 10 ps after its input, so d_cosim cut the analog step back to its
+       output. ngspice could land short of it, and Icarus was then asked to step back in time. The 'Error' line
+       that this prints made signoff drop cdr16 and cdr8 at tt, although the runs went on to their end.
+     - no figure at tt for binding rows
+     - The detector answers 300 ps after its input, longer than the 0.1 ns maximum step (Design failures,
+       Co-simulation asked to step back).
+     - The first 4.8 us of cdr16 at tt prints the message with 10 ps and not with 300 ps. No run of the
+       ``.ci/run`` of b0f495f, of ``make mismatch`` or of ``make idle`` prints it.

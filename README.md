@@ -114,7 +114,8 @@ On a fresh machine with the tools below, from a clone:
     .ci/run           # installs the Python packages, builds, runs the tests and the sign-off (make check)
 
 `make test` runs the measurement and model tests alone, and `make layout` writes the VCO's GDS. The targets below
-are kept out of CI for their run time, and their results are recorded in doc/:
+are kept out of CI for their run time. doc/ records the crossing, mismatch and idle-line runs on the present cells;
+`make blocks` and `make rails` were not run whole on them.
 
 | Target | Runs |
 |---|---|
@@ -143,4 +144,4 @@ every failing item is listed in `signoff/pending` with its reason, and that list
 | tools/ | gm/ID, threshold and delay tables from kit sweeps, and the line stimulus |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement and model code, and the planted faults |
-| doc/ | design review, design failures, loop margin, crossings, logic cells |
+| doc/ | design review, design failures, loop margin, crossings, mismatch, logic cells, the VCO layout plot |
