@@ -5,9 +5,9 @@ The locked corners move the process, the supply, the temperature and the passive
 slow transistors at 1.08 V and -40 C with high-value (wcs) resistors and capacitors, and the fast corner takes fast
 transistors at 1.32 V and 105 C with low-value (bcs) passives. The ranges of the specification also allow the
 crossings below, and each block's shortest bench is run at each of them outside CI. The configuration,
-``benches/crossings.toml``, includes the locked limits, adds these corners and is kept out of ``signoff/`` because CI
-runs every configuration there. Its library, VCO layout and solver options are those of the sign-off configuration,
-and vco_tune, vco_run and cp_amp are entered as they are there.
+``benches/crossings.toml``, includes the sign-off configuration, so it takes that configuration's cells, VCO layout,
+solver options, rows and benches (vco_tune, vco_run, cp_amp), and adds these corners and the block benches without
+rows. It is kept out of ``signoff/`` because CI runs every configuration there.
 
 .. list-table::
    :header-rows: 1
