@@ -143,3 +143,52 @@ crossings: layout
 
 clean:
 	rm -rf $(BUILD)
+
+# real-number model: PRBS15 records and a rate sweep at each corner, outside CI; each log ends with the
+# run's figures, and a run that fails leaves its error there
+MODEL_CORNERS := tt ss ff
+MODEL_PARAMS ?= tests/cases/model_params_
+MODEL_RUNS := $(BUILD)/model
+
+.PHONY: prbs sweep
+prbs:
+	@mkdir -p $(MODEL_RUNS)
+	@status=0; \
+	for corner in $(MODEL_CORNERS); do for rate in 8e6 16e6; do echo $$corner $$rate; done; done | \
+	    xargs -n 2 -P 2 sh -c '$(PYTHON) model/run_model.py record --rate $$1 --prbs 15 \
+	        --params $(MODEL_PARAMS)$$0.txt --out $(MODEL_RUNS)/prbs_$$0_$$1 \
+	        > $(MODEL_RUNS)/prbs_$$0_$$1.log 2>&1' || status=1; \
+	for corner in $(MODEL_CORNERS); do for rate in 8e6 16e6; do \
+	    echo "prbs $$corner $$rate:"; cat $(MODEL_RUNS)/prbs_$${corner}_$$rate.log; \
+	done; done; \
+	exit $$status
+
+sweep:
+	@mkdir -p $(MODEL_RUNS)
+	@status=0; \
+	echo $(MODEL_CORNERS) | tr ' ' '\n' | \
+	    xargs -n 1 -P 2 sh -c '$(PYTHON) model/run_model.py sweep --params $(MODEL_PARAMS)$$0.txt \
+	        --out $(MODEL_RUNS)/sweep_$$0 > $(MODEL_RUNS)/sweep_$$0.log 2>&1' || status=1; \
+	for corner in $(MODEL_CORNERS); do echo "sweep $$corner:"; cat $(MODEL_RUNS)/sweep_$$corner.log; done; \
+	exit $$status
+
+# benches behind the datasheet's explanations, at the three corners, outside CI
+.PHONY: datasheet
+datasheet: all
+	@mkdir -p $(BUILD)/datasheet
+	@for corner in $(CORNERS); do \
+	    for bench in cmp_noise sink_headroom; do \
+	        $(SIGNOFF) sim benches/datasheet.toml $$bench --corner $$corner --samples 0 \
+	            --out $(BUILD)/datasheet/$$bench.$$corner > $(BUILD)/datasheet/$$bench.$$corner.log || exit 1; \
+	        head -n 1 $(BUILD)/datasheet/$$bench.$$corner.log; \
+	    done; \
+	    $(SIGNOFF) sim benches/blocks.toml cmp_ramp --corner $$corner --samples 0 \
+	        --out $(BUILD)/datasheet/cmp_ramp.$$corner > $(BUILD)/datasheet/cmp_ramp.$$corner.log || exit 1; \
+	    head -n 1 $(BUILD)/datasheet/cmp_ramp.$$corner.log; \
+	done
+
+# the datasheet's plots, from the folder of a whole sign-off run
+SPEC ?= $(BUILD)/signoff/nutrec/spec
+.PHONY: plots
+plots:
+	$(PYTHON) tools/plots.py --spec $(SPEC) --out doc

@@ -31,9 +31,13 @@ schematics with estimated wire loads.
      - blocks pm_8m
      - Filter chosen with tau_p near T/2 at 8 Mbit/s (Icp 2 uA, R 80 kOhm, C1 30 pF), then C2 lowered from 0.85
        to 0.65 pF once the load on VCTRL was measured, and the loop analysed per symbol at the read instants.
-     - model/loop_margin.py with figures from vco_tune and vctrl_load (Loop phase margin): at least 52.0 degrees
-       over the corners with the extracted VCO's gain, 16 Mbit/s at ss being the worst. The rows pm_8m and pm_16m
-       (loop_pm) are not built yet and are in signoff/pending.
+     - loop_pm (command bench, model with T0, td and the pump currents from the extracted VCO and the schematic
+       pump at each rate's own VCTRL, and R, C1 and C2 from the filter as loaded): pm_8m 62.11, 65.55 and 55.36
+       degrees and pm_16m 56.46, 51.83 and 60.83 degrees at tt, ss and ff (Loop phase margin). Met at every
+       corner, with 1.83 degrees to spare at 16 Mbit/s, ss. The real-number model's phase step after lock agrees
+       with the sampled closed loop within 0.5 points of overshoot at both rates and every corner
+       (tests/test_model_step.py, Real-number model). C2 entered at ten times its
+       value is caught by pm_16m (fault lf_c2_tenfold).
    * - R3
      - LOCK rises once the phase error is below half a symbol, so with a slow filter the sampling point at
        flag + 32 reached 0.67 to 0.78 UI at ss, against 0.75 UI where a 1 falls.
@@ -67,8 +71,10 @@ schematics with estimated wire loads.
      - First-stage swing clamped near the second stage's threshold. td at most 4 ns (tt) and 6 ns (ss), measured
        with the real ramp into the latch.
      - vco_tune's fitted td on the extracted VCO: 3.51 ns (tt), 3.55 ns (ss), 3.09 ns (ff). The schematic
-       comparator alone in cmp_ramp reaches 4.09 ns at tt at the top of its common-mode sweep. model_lock is not
-       built.
+       comparator alone in cmp_ramp reaches 4.09 ns at tt at 0.45 V, the bottom of the VCTRL window, and 3.1 to 3.5 ns
+       over the 0.75 to 0.99 V that the loop uses at tt. model_lock, with td
+       and T0 from the extracted VCO at each rate's own VCTRL: the model's lock time is within 7.37, 4.22 and 0.03%
+       of the transistors' at tt, ss and ff.
    * - R7
      - vco_tune took fmin at the pump's lowest compliant VCTRL, where the comparators no longer switch, and
        printed 0 MHz, which passes a 6.4 MHz maximum.
@@ -95,8 +101,9 @@ schematics with estimated wire loads.
      - Each fault's outcome is worked out before its row is named, and a VCO fault goes into the layout script.
      - Two faults are built. The pump amplifier's compensation capacitor at a tenth of its size gives cp_amp_pm of
        -4.4, 3.4 and -9.6 degrees at tt, ss and ff, caught by that row. One ramp capacitor unit drawn without its
-       vias leaves its top plate floating, caught by LVS (53 nets against 52). C2 at ten times its value and the
-       lock count of 31 are not built (signoff/pending).
+       vias leaves its top plate floating, caught by LVS (53 nets against 52). C2 entered as 6.5 pF in place of
+       0.65 pF gives pm_16m of 22.49, 19.84 and 25.70 degrees at tt, ss and ff, caught by that row through the
+       model. A lock count of 31 in place of 32 gives 5 failures in lockdet_tb, caught by lockdet_bench.
    * - S1
      - With EN tied high, VCTRL comes up at VDD with the filter. If both comparators then read as crossed the
        latch stops, the first DIN edge sets UP, and only an RCLK edge could clear it, so the receiver hangs.
@@ -111,8 +118,8 @@ schematics with estimated wire loads.
        inputs, pump switches, amplifier input and wiring on VCTRL, so a margin below 50 degrees could pass.
      - pm_8m, pm_16m could pass while missed
      - R, C1 and C2 come from an AC run of the filter connected to the pump and the VCO at each corner.
-     - vctrl_load fits R, C1 and C2 at each corner (load 0.146 to 0.152 pF), and model/loop_margin.py takes them
-       (R2). The rows pm_8m and pm_16m are not built, and the rule stands in the loop_pm entry of signoff/pending.
+     - loop_pm's parameter runs fit R, C1 and C2 to an AC run of the filter with the pump and the extracted VCO
+       at each corner (load on VCTRL 0.162 to 0.168 pF), and the rows pm_8m and pm_16m are met (R2).
    * - L1
      - The slow corner's whole-receiver transients stopped with 'timestep too small' after lock, which was put down
        to the co-simulated lock detector. ngspice restarts Newton from a diverged iterate on the kit's OSDI models,

@@ -298,3 +298,9 @@ Amplifier bench after reset
    With the KLU solver, cp_amp at ss read a loop gain of -160 dB at the top of
    the VCTRL window, where the bench moved its input by alterparam and reset.
    It now alters the input source in place, which gives 79.9 degrees there.
+
+Lock run stopped short of its own flag
+   The first transistor run of model_lock at ss ended at the deck's stop level for
+   LOCK, 0.5 V, and the measurement, which reads LOCK at VDD / 2 (0.54 V at ss), found
+   no flag. cdr16 never showed it, because it runs on after the stop. benches/cdr16_lock.sp
+   now runs 20 ns past the stop, so LOCK is at the rail when the run ends.

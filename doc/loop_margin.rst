@@ -6,186 +6,319 @@ The receiver's loop is analysed per symbol, because the relaxation VCO reads VCT
 circle, finds the first frequency below half the symbol rate where its magnitude falls through 1 and gives the
 phase of -L there as the margin. The continuous-time type-II margin with the same filter and a gain of Icp T0 / T^2
 is printed beside it for comparison only. A small phase error turns on only one pump current, so the margin is
-taken with the up and the down current in turn and the lower one is printed. Every figure below comes from the
-model, with gains and filter values from schematic benches at the corner named. No layout exists, so none comes
-from an extracted netlist.
+taken with the up and the down current in turn and the lower one is printed.
 
-Use
----
+The specification's rows pm_8m and pm_16m hold this margin to at least 50 degrees at every corner. They are judged
+on the loop_pm bench, whose inputs come from transistor runs at the same corner: the VCO from its extracted
+layout, and the bias, pump, filter and PFD from their schematics with estimated wire loads. Every margin below is
+therefore a model figure with gains from the extracted VCO and the schematic pump and filter.
 
-::
+The loop_pm bench
+-----------------
 
-    python3 model/loop_margin.py margin --figures VCO_TUNE_LOG VCTRL_LOAD_LOG
-    python3 model/loop_margin.py margin --t0-ns-per-v 250 --td-ns 3.2 --icp-up-ua 2 --icp-dn-ua 2 \
-        --r-kohm 80 --c1-pf 30 --c2-pf 0.85 --load-pf 0.3
+loop_pm is a command bench with ``cell = "nutrec_vco"``, so signoff hands it the VCO as Magic extracted it from
+the drawn layout. Its command, ``python3 model/loop_pm.py``, first runs ``model/params.py``, which measures the
+loop's parameters at the corner and writes them to ``params.txt`` in the run folder. It then evaluates the loop at
+each rate with that rate's own T0, td and pump currents, and with R, C1 and C2 as seen at VCTRL.
 
-The first form reads the figures from the logs of ``signoff sim``. An option given on the command line takes the
-place of a figure from a log. ``--load-pf`` is added to C2 and defaults to 0, since the C2 that vctrl_load prints
-already contains the load. The command prints pm_8m_deg and pm_16m_deg with the pump current, crossover, integral
-gain T0 Icp / (C1 + C2), proportional gain (T0 Icp / 2) B', rho and continuous-time margin behind each, and exits
-with an error when a figure is missing, is not a positive number, or gives no crossover. The architecture's start
-values give 57.7 degrees at 16 Mbit/s and 61.3 degrees at 8 Mbit/s. The tests in ``tests/test_loop_margin.py`` hold
-the model to those values, to the continuous-time margin within 1 degree when T is far below tau_p, and to a
-crossover that moves as the gain does when Icp is doubled.
-
-Filter as seen at VCTRL
------------------------
-
-``benches/vctrl_load.sp`` (in benches/blocks.toml) connects the filter to the pump, with EN high and no pulse, and
-to the VCO, with EN high, plus the top level's wires (20 fF on VCTRL, 7.5 fF on VFILT). It drives 1 A of ac current
-into VCTRL from 1 kHz to 20 MHz and writes the admittance. A running VCO has no operating point, so the VCO is held
-instead. VCTRL, both ramp nodes and the latch output are set at dc through 1 GH inductors and are free in ac. Four
-states are solved: ramp A half-way down and ramp A at VCTRL, each with VCTRL at VDD - 0.22 V (16 MHz) and VDD -
-0.47 V (8 MHz). The phase source carries only leakage (at most 19 nA, at ff), so the latch would keep every held
-state. A second copy of the filter, with nothing attached, gives the filter's own values at the corner.
-
-The post step, ``model/loop_margin.py filter``, fits Y = G + s C2 + s C1 / (1 + s R C1) to each admittance by
-least squares. It prints R, C1 and C2 of the held state with the most capacitance on VCTRL, C2 of each state, the
-filter's own values and the load, which is the difference in C2. The fit fails when it misses any point by more
-than 5%. It missed by at most 1.2%. The held states differ by at most 0.004 pF, so the state and the level hardly
-matter. The load is about 0.15 pF at every corner, half the 0.3 pF that the architecture assumed.
-
-Measured figures
-----------------
-
-The figures are for the cells of commit 973e50f, which carry no wire-load estimates inside the blocks, with
-nutrec_lf as committed there (C2 0.85 pF) and as now drawn (C2 0.65 pF). T0, td and the pump currents come from
-``signoff sim signoff/nutrec.toml vco_tune --corner CORNER --samples 0``. R, C1 and C2 come from ``signoff sim
-benches/blocks.toml vctrl_load --corner CORNER --samples 0``, run from a copy of that configuration whose cells
-point at those versions. The runs are in build/s/loop (vco_tune.CORNER, head_before and head_after).
+Besides the parameters, the bench prints for each rate (``8m``, ``16m``):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - T0 (ns/V)
-     - td (ns)
-     - Icp up (uA)
-     - Icp down (uA)
-     - R (kOhm)
-     - C1 (pF)
-     - C2 with load, 0.85 pF drawn (pF)
-     - C2 with load, 0.65 pF drawn (pF)
-     - Load (pF)
-   * - tt_1v20_27C
-     - 244.14
-     - 3.160
-     - 2.047
-     - 2.028
+   * - Figure
+     - Meaning
+   * - pm_RATE_deg
+     - sampled-data phase margin, the lower of the two pump currents
+   * - pm_RATE_icp_ua
+     - the pump current that gave it
+   * - kvco_RATE_mhz_per_v
+     - VCO gain f^2 T0 at that rate
+   * - crossover_RATE_mhz, crossover_RATE_rad_per_symbol
+     - unity-gain frequency of L
+   * - integral_gain_RATE
+     - T0 Icp / (C1 + C2), the integral gain a symbol
+   * - proportional_gain_RATE
+     - (T0 Icp / 2) B'
+   * - rho_RATE
+     - exp(-T / (2 tau_p))
+   * - pm_ct_RATE_deg
+     - continuous-time margin, for comparison
+
+tau_p_ns, r_c1_us and c2_total_pf follow. The bench exits with an error when a simulation stops or reports an
+error, when a waveform or a figure is missing or garbled, or when the loop gain has no crossover.
+
+Parameter runs
+--------------
+
+``model/params.py`` writes three decks into the run folder from the templates ``model/params_vco.sp``,
+``model/params_load.sp`` and ``model/params_pfd.sp`` and runs each in ngspice on one thread. Each bench that calls
+it runs them afresh, and nothing is kept between benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Figures
+   * - params_vco
+     - extracted VCO with its bias, VCTRL through 10 kOhm with 1 pF to VDD, clock loads as in vco_tune
+     - vctrl_16m_v, vctrl_8m_v, t0_16m_ns_per_v, td_16m_ns, t0_8m_ns_per_v, td_8m_ns
+   * - params_load
+     - bias, pump, filter and extracted VCO with the top level's wires on VCTRL and VFILT
+     - icp_up_16m_ua, icp_dn_16m_ua, icp_up_8m_ua, icp_dn_8m_ua, r_kohm, c1_pf, c2_pf, vpreset_v
+   * - params_pfd
+     - PFD fed through kit buffers (sg13g2_buf_2), loaded by the pump and filter
+     - pfd_reset_ns
+
+The VCO deck is one transient at a 0.1 ns maximum step. VCTRL is stepped to 0.17, 0.26, 0.38 and 0.52 V below
+VDD, which places the 16 MHz point between the first two levels and the 8 MHz point between the last two at every
+corner. Each level lasts five periods of a generous estimate (320 ns/V times VDD - VCTRL plus 10 ns). The first
+two rising edges of CK after a step are dropped, because the step lands part-way down a ramp, and the mean of the
+remaining periods is taken, at least two of them. The line T = T0 (VDD - VCTRL) + 2 td through the two levels of
+each rate gives that rate's T0 and td, and the VCTRL at which the line gives 62.5 or 125 ns. The script fails if
+that point lies more than half the levels' spacing outside them.
+
+The load deck holds the VCO as ``vctrl_load`` does (VCTRL, both ramps and the latch output set at dc through
+1 GH and free in ac), at vctrl_16m_v and then vctrl_8m_v. At each level the pump's up and down currents are the
+changes of the dc current into VCTRL when UP or DN is held high, against neither. An ac run in four held states
+(ramp A half-way down, ramp A at VCTRL with the latch turned) gives the admittance at VCTRL. A second copy of the
+filter with nothing attached gives the filter's own values. ``model/loop_margin.py filter`` fits
+Y = G + s C2 + s C1 / (1 + s R C1) to each and reports the state with the most capacitance on VCTRL, so c2_pf
+contains the load of the pump, the VCO and the wires. Finally EN is taken low and every hold is released through
+1 TOhm, and the operating point gives vpreset_v.
+
+The PFD deck ramps the supply from zero, raises EN at 30 ns and drives D and CK from equal sources through 1 kOhm
+and a kit buffer each, with three rising edges together, 20 ns apart. pfd_reset_ns is the mean time for which UP
+and DN are both above VDD/2.
+
+The parameters that ``params.txt`` holds, which the real-number model reads by these names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - vdd_v
+     - supply at the corner
+   * - vctrl_16m_v, vctrl_8m_v
+     - VCTRL at which the extracted VCO runs at 16 and 8 MHz
+   * - t0_16m_ns_per_v, td_16m_ns, t0_8m_ns_per_v, td_8m_ns
+     - slope and delay of T = T0 (VDD - VCTRL) + 2 td near each point
+   * - icp_up_16m_ua, icp_dn_16m_ua, icp_up_8m_ua, icp_dn_8m_ua
+     - pump currents at each point
+   * - r_kohm, c1_pf, c2_pf
+     - the filter as seen at VCTRL, C2 with its load
+   * - vpreset_v
+     - VCTRL held by the preset while EN is low
+   * - pfd_reset_ns
+     - overlap of UP and DN when D and CK rise together
+
+In the runs below the three decks took 110 to 124 s, 12 to 13 s and 20 to 22 s of one core, and the whole bench
+about 2.5 minutes a corner including signoff's extraction of the VCO.
+
+Measured parameters
+-------------------
+
+The figures come from ``signoff sim CONFIG loop_pm --corner CORNER --samples 0`` with a configuration that includes
+``signoff/nutrec.toml`` and adds the loop_pm bench, on the working tree based on commit 345062b (run folders
+build/ha/pm_tt, pm_ss and pm_ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27C
+     - ss_1v08_m40C
+     - ff_1v32_105C
+   * - vctrl_16m_v (V)
+     - 0.9920
+     - 0.8910
+     - 1.0881
+   * - vctrl_8m_v (V)
+     - 0.7550
+     - 0.6757
+     - 0.8260
+   * - t0_16m_ns_per_v
+     - 263.35
+     - 289.58
+     - 239.35
+   * - td_16m_ns
+     - 3.865
+     - 3.880
+     - 3.496
+   * - t0_8m_ns_per_v
+     - 264.25
+     - 292.24
+     - 238.30
+   * - td_8m_ns
+     - 3.698
+     - 3.424
+     - 3.635
+   * - icp_up_16m_ua, icp_dn_16m_ua
+     - 2.013, 2.029
+     - 1.832, 1.864
+     - 2.189, 2.185
+   * - icp_up_8m_ua, icp_dn_8m_ua
+     - 2.053, 2.027
+     - 1.877, 1.862
+     - 2.223, 2.181
+   * - r_kohm
      - 80.24
-     - 30.10
-     - 1.023
-     - 0.823
-     - 0.148
-   * - ss_1v08_m40C
-     - 270.33
-     - 3.098
-     - 1.874
-     - 1.862
      - 87.41
-     - 33.09
-     - 1.106
-     - 0.885
-     - 0.146
-   * - ff_1v32_105C
-     - 219.86
-     - 2.860
-     - 2.224
-     - 2.182
      - 73.36
+   * - c1_pf
+     - 30.10
+     - 33.09
      - 27.11
-     - 0.942
-     - 0.761
-     - 0.152
+   * - c2_pf (with load)
+     - 0.839
+     - 0.901
+     - 0.777
+   * - C2 of the filter alone (pF)
+     - 0.674
+     - 0.739
+     - 0.610
+   * - load on VCTRL (pF)
+     - 0.165
+     - 0.162
+     - 0.168
+   * - vpreset_v
+     - 0.898
+     - 0.730
+     - 1.059
+   * - pfd_reset_ns
+     - 0.637
+     - 0.875
+     - 0.555
+
+The filter fits missed the admittance by at most 1.2% (ff). The held states differ by at most 0.003 pF. The load
+on VCTRL is about 15 fF more than the 0.15 pF that vctrl_load gives with the VCO schematic, which is the
+extracted VCO's wiring on VCTRL.
 
 Margins
 -------
 
-The margins come from ``python3 model/loop_margin.py margin --figures VCO_TUNE_LOG VCTRL_LOAD_LOG`` with the logs
-of the same corner. The continuous-time figures are those of the present filter.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_8m (deg)
+     - pm_16m (deg)
+     - Continuous time, 8 and 16 Mbit/s (deg)
+     - Crossover, 8 and 16 Mbit/s (MHz)
+   * - tt_1v20_27C
+     - 62.11
+     - 56.46
+     - 71.26, 56.44
+     - 0.292, 1.283
+   * - ss_1v08_m40C
+     - 65.55
+     - 51.83
+     - 70.60, 51.82
+     - 0.333, 1.372
+   * - ff_1v32_105C
+     - 55.36
+     - 60.83
+     - 70.59, 61.08
+     - 0.255, 1.155
+
+Both rows are met at every corner. The worst case is 16 Mbit/s at ss with 1.83 degrees to spare, where T0 and
+tau_p are largest and the crossover lies closest to the filter's pole. At 8 Mbit/s the worst case is ff, where
+R C1 is shortest (1.99 us) and the crossover lies closest to the zero. These agree within 0.5 degrees with the
+52.0 and 54.9 degrees that the model gave before from vco_tune's window fit and vctrl_load with the VCO schematic.
+
+Filter pole and zero
+--------------------
+
+The filter's zero is at 1/(2 pi R C1) and its pole at 1/(2 pi tau_p), with tau_p = R C1 C2 / (C1 + C2). The values
+below use R, C1 and C2 as the loop sees them (C2 with its load) from the runs above. The filter alone puts the
+pole 22 to 27% higher.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - pm_8m, C2 0.85 pF (deg)
-     - pm_16m, C2 0.85 pF (deg)
-     - pm_8m, C2 0.65 pF (deg)
-     - pm_16m, C2 0.65 pF (deg)
-     - Continuous time, 8 and 16 Mbit/s (deg)
+     - R C1 (us)
+     - Zero (kHz)
+     - tau_p (ns)
+     - Pole (MHz)
+     - Pole over zero
+     - Pole of the filter alone (MHz)
    * - tt_1v20_27C
-     - 62.16
-     - 53.98
-     - 61.04
-     - 58.22
-     - 71.47, 58.01
+     - 2.416
+     - 65.9
+     - 65.5
+     - 2.43
+     - 36.9
+     - 3.01
    * - ss_1v08_m40C
-     - 64.78
-     - 49.18
-     - 65.26
-     - 53.66
-     - 71.17, 53.37
+     - 2.893
+     - 55.0
+     - 76.7
+     - 2.08
+     - 37.7
+     - 2.52
    * - ff_1v32_105C
-     - 56.31
-     - 58.65
-     - 53.42
-     - 62.30
-     - 70.38, 62.53
+     - 1.988
+     - 80.0
+     - 55.4
+     - 2.87
+     - 35.9
+     - 3.64
 
-With C2 drawn at 0.85 pF the loop missed the specification's 50 degrees at 16 Mbit/s, ss, where T0 and tau_p are
-largest and the crossover lies closest to the filter's pole. With 0.65 pF the worst cases are 53.42 degrees
-(8 Mbit/s, ff) and 53.66 degrees (16 Mbit/s, ss). At ff R C1 is shortest (1.99 us), so at 8 Mbit/s the crossover
-lies closest to the zero.
+Against the typical corner the zero moves by -16% (ss) and +21% (ff) and the pole by -15% and +18%. rppd and
+cap_cmim go to their wcs and bcs corners together, so both move the same way and their ratio stays within 36 to
+38. The pole moves a little less because the transistor load in C2 does not follow the capacitor corner. The filter holds 20,404 um2 of cap_cmim: C1 is 20 units
+of 31.6 um square (19,971 um2) and C2 one of 20.8 um square (433 um2).
 
-With the block wire-load estimates added to the cells, vco_tune at ss gives T0 = 270.5 ns/V and td = 4.31 ns, the
-load on VCTRL grows by 6 fF, and pm_16m at ss becomes 53.24 degrees. The other corners were not run in that state.
+Margin against gain spread
+--------------------------
+
+The margin is thin at 16 Mbit/s, ss. The Loop class of ``model/loop_margin.py`` was evaluated in Python on the
+params.txt of each run with the pump currents scaled, and with 0.1 pF added to C2 for wiring that a drawn filter
+may add. This was not kept as a command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Icp x 0.8, 8 and 16 Mbit/s (deg)
+     - Icp x 1.25 (deg)
+     - C2 + 0.1 pF (deg)
+   * - tt_1v20_27C
+     - 59.89, 60.40
+     - 63.49, 52.00
+     - 62.62, 54.27
+   * - ss_1v08_m40C
+     - 64.64, 56.23
+     - 65.50, 47.16
+     - 65.28, 49.74
+   * - ff_1v32_105C
+     - 52.09, 63.89
+     - 58.11, 57.01
+     - 56.93, 58.71
+
+A gain 1.25 times the measured one, or 0.1 pF more on VCTRL, takes 16 Mbit/s at ss below 50 degrees. A loop gain
+that follows the rate is the remedy that the architecture names, and it is a change of the architecture.
 
 Choice of the filter
 --------------------
 
-The search used the Loop class of the model over R from 40 to 120 kOhm, C1 from 20 to 50 pF and drawn C2 from 0.2
-to 1.6 pF, with R C1 at most 2.5 us at the typical corner. At each corner R, C1 and C2 were scaled by that corner's
-filter-alone fit, the rppd's share of C2 was scaled with R, and the measured load was added to C2. The pump
-currents were those measured. The search was evaluated once in Python and is not kept as a command. Its results
-were:
+R 80 kOhm, C1 30 pF and C2 0.65 pF were chosen with the VCO schematic of commit 973e50f. A search with the Loop
+class over R from 40 to 120 kOhm, C1 from 20 to 50 pF and drawn C2 from 0.2 to 1.6 pF, with R C1 at most 2.5 us
+at the typical corner, scaled each filter by each corner's fit and added the measured load. The best filter gave
+54.0 degrees at the worst case (R 75 kOhm, C1 33.3 pF, C2 0.75 pF). With R and C1 kept, 0.65 pF balances 8 Mbit/s
+at ff, which loses about 2.5 degrees for each 0.1 pF less, against 16 Mbit/s at ss, which loses as much for each
+0.1 pF more. The worst case is bounded by R C1, which the settling at flag + 32 holds near 2.5 us, and scaling
+Icp acts like scaling the filter's impedance, so it cannot raise that bound. The search was evaluated once in
+Python and is not kept as a command.
 
-- The best filter under these bounds gives 54.0 degrees at the worst case (R 75 kOhm, C1 33.3 pF, C2 0.75 pF, R C1
-  2.5 us).
-- With R 80 kOhm and C1 30 pF kept, C2 of 0.65 pF gives 53.4 degrees, close to where 8 Mbit/s ff and 16 Mbit/s ss
-  meet. Less C2 lowers the first and more C2 lowers the second, by about 2.5 degrees for each 0.1 pF.
-- The worst case is bounded by R C1. With a bound of 2.75, 3.0 and 3.5 us the best filter gives 55.0, 56.0 and 57.9
-  degrees.
-- A different pump current does not raise that bound. Scaling Icp by k acts like scaling the filter's impedance by
-  k, which leaves R C1 unchanged and is already in the search. With the former C2 of 0.85 pF, an Icp of 1.6 uA
-  (0.8 times the present) would give 53.2 degrees, no better than the new C2 at 2 uA.
+Planted fault
+-------------
 
-R 80 kOhm and C1 30 pF were kept, since the best filters add only 0.4 to 0.5 degrees and all of them put R C1 at
-its 2.5 us bound. The settling that the whole-receiver runs showed with R C1 = 2.4 us therefore still applies. C2
-is now 0.65 pF (cap_cmim, 20.8 um square), and the filter holds 20,400 um2 of cap_cmim (20 units of 998.6 um2 for
-C1 and 433 um2 for C2), 130 um2 less than before. The margins that the rerun of vctrl_load gives agree with those
-the search predicted (53.4 and 53.7 degrees).
-
-The margin is thin. At the measured gains the filter holds 50 degrees with 3.4 degrees to spare, which no fixed
-filter within the R C1 bound can raise beyond about 4 degrees. The model, with the present filter, gives:
-
-- 49.9 degrees (8 Mbit/s, ff) with every pump current 0.8 times the measured one,
-- 49.1 degrees (16 Mbit/s, ss) with 1.25 times the measured current,
-- 51.3 degrees (16 Mbit/s, ss) with another 0.1 pF on VCTRL, for wiring that the layout may add.
-
-A gain spread of 0.8 to 1.25 (the one the settling limit is set for) therefore takes this filter below 50
-degrees. A loop gain that follows the rate is the remedy that the architecture names, and it is a
-change of the architecture.
-
-The planted fault of C2 entered ten times too large (6.5 pF) gives pm_16m of 20 to 27 degrees over the corners in
-the model, so it is still caught.
-
-With the drawn VCO
-------------------
-
-The extracted VCO runs slower for the same VCTRL than the schematic did, because its ramp nodes carry 45 fF of
-wiring against the 10 fF estimated. ``signoff sim signoff/nutrec.toml vco_tune`` on the extracted VCO (commit
-a30bf41) gives T0 265.37, 291.82 and 241.06 ns/V and td 3.507, 3.545 and 3.095 ns at tt, ss and ff, with the pump
-currents unchanged. With these and the filter values of the table above (C2 0.65 pF with load), the model gives:
+``tests/faults/lf_c2_tenfold.patch`` enters C2 at ten times its area (65.8 um square, 6.5 pF). With it applied to a
+copy of the project, loop_pm gives:
 
 .. list-table::
    :header-rows: 1
@@ -194,21 +327,37 @@ currents unchanged. With these and the filter values of the table above (C2 0.65
      - pm_8m (deg)
      - pm_16m (deg)
    * - tt_1v20_27C
-     - 61.95
-     - 56.59
+     - 38.09
+     - 22.49
    * - ss_1v08_m40C
-     - 65.59
-     - 52.00
+     - 35.15
+     - 19.84
    * - ff_1v32_105C
-     - 54.89
-     - 60.90
+     - 40.56
+     - 25.70
 
-The higher gain moves the worst case to 16 Mbit/s at ss, 52.0 degrees. vctrl_load still holds the VCO schematic,
-whose extraction adds about 15 fF of wiring on VCTRL, so C2 is about 0.015 pF low in these figures, which lowers
-pm_16m at ss by under half a degree.
+so pm_16m catches it at every corner.
+
+Use by hand
+-----------
+
+::
+
+    python3 model/loop_margin.py margin --figures PARAMS_TXT
+    python3 model/loop_margin.py margin --t0-ns-per-v 250 --td-ns 3.2 --icp-up-ua 2 --icp-dn-ua 2 \
+        --r-kohm 80 --c1-pf 30 --c2-pf 0.85 --load-pf 0.3
+
+The first form reads a params.txt, or any log of ``name = number`` lines, in which a rate's own figures
+(t0_16m_ns_per_v and so on) take the place of the common ones. An option on the command line replaces a figure
+from a file for both rates. ``--load-pf`` is added to C2 and defaults to 0. The architecture's start values give
+57.7 degrees at 16 Mbit/s and 61.3 degrees at 8 Mbit/s.
+
+The block bench ``vctrl_load`` in benches/blocks.toml still holds the VCO schematic and runs
+``model/loop_margin.py filter`` as its post step. It is kept for the filter and load at the schematic level, and
+loop_pm does not use it.
 
 What was not run
 ----------------
 
-The margins are not yet a row of the sign-off, and vctrl_load was not run with the extracted VCO. The crossing
-corners were not run through the model.
+The crossing corners and mismatch were not run through loop_pm. The margins have not yet been compared with the
+overshoot of a phase step in the real-number model.

@@ -22,6 +22,16 @@ PARAMETERS = [
     ("load_pf", "load", 1e-12),
 ]
 
+# measured at each rate's own VCTRL
+PER_RATE = ("t0", "td", "icp_up", "icp_dn")
+
+
+def rate_figure(figure, key):
+    """t0_ns_per_v becomes t0_16m_ns_per_v, icp_up_ua becomes icp_up_16m_ua."""
+    stem, unit = {"t0_ns_per_v": ("t0", "ns_per_v"), "td_ns": ("td", "ns"),
+                  "icp_up_ua": ("icp_up", "ua"), "icp_dn_ua": ("icp_dn", "ua")}[figure]
+    return f"{stem}_{key}_{unit}"
+
 GRID_POINTS = 4000
 
 # filter fit band and the largest misfit accepted
@@ -122,9 +132,16 @@ def loops(values):
                  values["c2"] + values["load"]) for current in ("icp_up", "icp_dn")]
 
 
+def at_rate(values, rate):
+    """The values with those measured at this rate's own VCTRL in place of the common ones."""
+    keys = [key for key, each in RATES.items() if each == rate]
+    own = values.get(keys[0], {}) if keys else {}
+    return {**values, **own}
+
+
 def worst_margin(values, rate):
     period = 1 / rate
-    return min(((loop.margin(period), loop) for loop in loops(values)), key=lambda item: item[0])
+    return min(((loop.margin(period), loop) for loop in loops(at_rate(values, rate))), key=lambda item: item[0])
 
 
 def margin_report(values):
@@ -136,14 +153,15 @@ def margin_report(values):
         lines += [
             f"pm_{key}_deg = {margin:.2f}",
             f"pm_{key}_icp_ua = {loop.icp * 1e6:.4f}",
+            f"kvco_{key}_mhz_per_v = {rate ** 2 * loop.t0 / 1e6:.4f}",
             f"crossover_{key}_mhz = {crossover / (2 * math.pi) / 1e6:.4f}",
             f"crossover_{key}_rad_per_symbol = {crossover * period:.4f}",
             f"integral_gain_{key} = {loop.t0 * loop.icp * loop.a:.5f}",
             f"proportional_gain_{key} = {loop.t0 * loop.icp / 2 * loop.b_prime(period):.5f}",
             f"rho_{key} = {loop.rho(period):.5f}",
-            f"pm_ct_{key}_deg = {min(each.continuous_margin(period) for each in loops(values)):.2f}",
+            f"pm_ct_{key}_deg = {min(each.continuous_margin(period) for each in loops(at_rate(values, rate))):.2f}",
         ]
-    loop = loops(values)[0]
+    loop = loops(at_rate(values, RATES["16m"]))[0]
     lines += [
         f"tau_p_ns = {loop.tau_p * 1e9:.2f}",
         f"r_c1_us = {loop.r * loop.c1 * 1e6:.3f}",
@@ -266,22 +284,48 @@ def number(text, name):
     return value
 
 
-def collect(arguments):
-    figures = read_figures(arguments.figures or [])
-    values = {}
+def parameter(text, figure, scale):
+    value = number(text, figure)
+    if value < 0 or (value == 0 and not figure.startswith("td_") and figure != "load_pf"):
+        raise MarginError(f"{figure} must be positive: {text}")
+    return value * scale
+
+
+def values_from(given):
+    """Loop values in SI units from figures by name. A rate's own T0, td and pump currents
+    (t0_16m_ns_per_v and so on) take the place of the common ones, which may then be left out."""
+    values = {key: {} for key in RATES}
     for figure, attribute, scale in PARAMETERS:
-        text = getattr(arguments, figure)
-        if text is None:
-            text = figures.get(figure)
+        text = given.get(figure)
         if text is None and figure == "load_pf":
             text = "0"
+        if attribute in PER_RATE:
+            for key in RATES:
+                own = rate_figure(figure, key)
+                if given.get(own) is not None:
+                    values[key][attribute] = parameter(given[own], own, scale)
+                elif text is not None:
+                    values[key][attribute] = parameter(text, figure, scale)
+                else:
+                    raise MarginError(f"{figure} is missing (or {own})")
+            continue
         if text is None:
             raise MarginError(f"{figure} is missing")
-        value = number(text, figure)
-        if value < 0 or (value == 0 and figure not in ("td_ns", "load_pf")):
-            raise MarginError(f"{figure} must be positive: {text}")
-        values[attribute] = value * scale
+        values[attribute] = parameter(text, figure, scale)
     return values
+
+
+def collect(arguments):
+    given = read_figures(arguments.figures or [])
+    for figure, attribute, _ in PARAMETERS:
+        text = getattr(arguments, figure)
+        if text is None:
+            continue
+        given[figure] = text
+        if attribute in PER_RATE:
+            for key in RATES:
+                given.pop(rate_figure(figure, key), None)
+    return values_from(given)
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -13,7 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop_margin  # noqa: E402
+import loop_pm  # noqa: E402
+import params  # noqa: E402
 from loop_margin import Loop, MarginError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 PLAN = {"t0": 250e-9, "td": 3.2e-9, "icp_up": 2e-6, "icp_dn": 2e-6, "r": 80e3, "c1": 30e-12, "c2": 0.85e-12,
         "load": 0.0}
@@ -183,6 +188,99 @@ class Inputs(unittest.TestCase):
     def test_missing_log_fails(self):
         status, _, _ = run(["margin", "--figures", "/nonexistent/vco_tune.log"])
         self.assertEqual(status, 1)
+
+
+def rate_figures(**changes):
+    given = {"r_kohm": "80", "c1_pf": "30", "c2_pf": "0.85"}
+    for key in ("16m", "8m"):
+        given.update({f"t0_{key}_ns_per_v": "250", f"td_{key}_ns": "3.2", f"icp_up_{key}_ua": "2",
+                      f"icp_dn_{key}_ua": "2"})
+    given.update(changes)
+    return given
+
+
+class RateInputs(unittest.TestCase):
+    """Each rate has its own T0, td and pump currents, measured at its own VCTRL."""
+
+    def test_parameter_file_gives_the_plan_margins(self):
+        status, output, errors = run(["margin", "--figures", str(CASES / "loop_params_plan.txt")])
+        self.assertEqual(status, 0, errors)
+        self.assertAlmostEqual(figures(output)["pm_16m_deg"], 57.7, delta=0.5)
+        self.assertAlmostEqual(figures(output)["pm_8m_deg"], 61.3, delta=0.5)
+
+    def test_each_rate_takes_its_own_slope_in_both_orders(self):
+        for slow, fast in ((250, 500), (500, 250)):
+            values = loop_margin.values_from(rate_figures(t0_8m_ns_per_v=str(slow), t0_16m_ns_per_v=str(fast)))
+            self.assertAlmostEqual(loop_margin.worst_margin(values, 8e6)[0],
+                                   plan_loop(t0=slow * 1e-9).margin(1 / 8e6), places=9)
+            self.assertAlmostEqual(loop_margin.worst_margin(values, 16e6)[0],
+                                   plan_loop(t0=fast * 1e-9).margin(1 / 16e6), places=9)
+        self.assertGreater(abs(plan_loop(t0=500e-9).margin(1 / 16e6) - plan_loop().margin(1 / 16e6)), 5)
+
+    def test_each_rate_takes_its_own_delay_and_current(self):
+        values = loop_margin.values_from(rate_figures(td_16m_ns="6", icp_dn_16m_ua="1.5", icp_up_8m_ua="2.5"))
+        self.assertAlmostEqual(loop_margin.worst_margin(values, 16e6)[0],
+                               min(plan_loop(td=6e-9, icp=current).margin(1 / 16e6) for current in (2e-6, 1.5e-6)),
+                               places=9)
+        self.assertAlmostEqual(loop_margin.worst_margin(values, 8e6)[0],
+                               min(plan_loop(icp=current).margin(1 / 8e6) for current in (2e-6, 2.5e-6)), places=9)
+
+    def test_report_names_the_gain_of_each_rate(self):
+        values = loop_margin.values_from(rate_figures(t0_8m_ns_per_v="300"))
+        printed = figures("\n".join(loop_margin.margin_report(values)))
+        self.assertAlmostEqual(printed["kvco_8m_mhz_per_v"], 8e6 ** 2 * 300e-9 / 1e6, places=3)
+        self.assertAlmostEqual(printed["kvco_16m_mhz_per_v"], 16e6 ** 2 * 250e-9 / 1e6, places=3)
+        self.assertAlmostEqual(printed["integral_gain_8m"], 300e-9 * 2e-6 / 30.85e-12, places=5)
+
+    def test_command_line_replaces_both_rates(self):
+        status, output, _ = run(["margin", "--figures", str(CASES / "loop_params_plan.txt"), "--t0-ns-per-v", "500"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures(output)["pm_16m_deg"], plan_loop(t0=500e-9).margin(1 / 16e6), delta=0.01)
+        self.assertAlmostEqual(figures(output)["pm_8m_deg"], plan_loop(t0=500e-9).margin(1 / 8e6), delta=0.01)
+
+    def test_missing_rate_figure_fails(self):
+        given = rate_figures()
+        del given["icp_dn_8m_ua"]
+        with self.assertRaisesRegex(MarginError, "icp_dn_8m_ua"):
+            loop_margin.values_from(given)
+
+    def test_garbled_rate_figure_fails(self):
+        status, output, errors = run(["margin", "--figures", str(CASES / "loop_params_garbled.txt")])
+        self.assertEqual(status, 1)
+        self.assertIn("t0_8m_ns_per_v", errors)
+        self.assertNotIn("pm_", output)
+
+
+class LoopPm(unittest.TestCase):
+    def run_bench(self, outcome):
+        output, errors = io.StringIO(), io.StringIO()
+        with mock.patch.object(params, "run", outcome), contextlib.redirect_stdout(output), \
+                contextlib.redirect_stderr(errors):
+            status = loop_pm.main()
+        return status, output.getvalue(), errors.getvalue()
+
+    def test_margins_from_the_parameters(self):
+        report = {name: float(value) for name, value in rate_figures(t0_8m_ns_per_v="300").items()}
+        status, output, errors = self.run_bench(lambda: report)
+        self.assertEqual(status, 0, errors)
+        self.assertAlmostEqual(figures(output)["pm_8m_deg"], plan_loop(t0=300e-9).margin(1 / 8e6), delta=0.01)
+        self.assertAlmostEqual(figures(output)["pm_16m_deg"], plan_loop().margin(1 / 16e6), delta=0.01)
+
+    def test_failed_parameter_run_fails(self):
+        def failing():
+            raise params.ParamsError("params_vco failed (Timestep too small)")
+
+        status, output, errors = self.run_bench(failing)
+        self.assertEqual(status, 1)
+        self.assertNotIn("pm_", output)
+        self.assertIn("params_vco", errors)
+
+    def test_missing_parameter_fails(self):
+        report = {name: float(value) for name, value in rate_figures().items()}
+        del report["c2_pf"]
+        status, output, errors = self.run_bench(lambda: report)
+        self.assertEqual(status, 1)
+        self.assertIn("c2_pf", errors)
 
 
 def admittance(frequency, r, c1, c2, shunt=0.0):

@@ -1,0 +1,338 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_margin  # noqa: E402
+
+RATES = {"16m": 16e6, "8m": 8e6}
+
+# VDD - VCTRL on each side of the 16 and 8 MHz points, which lie 0.19 to 0.24 V and
+# 0.40 to 0.50 V below VDD on the extracted VCO over the corners
+LEVELS = {"16m": (0.17, 0.26), "8m": (0.38, 0.52)}
+
+# each level runs five periods of this generous estimate, and the first two edges after a
+# step are dropped because the step lands part-way down a ramp
+ESTIMATE_NS_PER_V = 320
+ESTIMATE_NS = 10
+PERIODS_PER_LEVEL = 5
+DROPPED_EDGES = 2
+LEAST_PERIODS = 2
+START_NS = 100
+
+# the point may lie this far outside its two levels, as a share of their spacing
+REACH = 0.5
+
+PFD_EVENTS = 3
+
+ADMITTANCES = ["filter_alone.txt", "held_mid_16m.txt", "held_cross_16m.txt", "held_mid_8m.txt", "held_cross_8m.txt"]
+
+NAMES = [
+    "vdd_v",
+    "vctrl_16m_v", "vctrl_8m_v",
+    "t0_16m_ns_per_v", "td_16m_ns",
+    "t0_8m_ns_per_v", "td_8m_ns",
+    "icp_up_16m_ua", "icp_dn_16m_ua", "icp_up_8m_ua", "icp_dn_8m_ua",
+    "r_kohm", "c1_pf", "c2_pf",
+    "vpreset_v",
+    "pfd_reset_ns",
+]
+
+FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
+# a singular matrix or a failed gmin step that a later step recovers from is no failure
+SIMULATOR_FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b", re.IGNORECASE | re.MULTILINE)
+
+
+class ParamsError(Exception):
+    pass
+
+
+class DeckTemplate(Template):
+    delimiter = "%"
+
+
+# waveforms
+
+def read_waveform(path, signals):
+    """Time and each signal from a wrdata file, which repeats the time column before every signal."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except OSError:
+        raise ParamsError(f"{path} is missing") from None
+    except ValueError as error:
+        raise ParamsError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * signals:
+        raise ParamsError(f"{path} does not hold {signals} signal(s) against time")
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise ParamsError(f"{path} has time columns that disagree")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise ParamsError(f"{path} has a time column that does not rise or a value that is not finite")
+    return time, [data[:, column] for column in range(1, data.shape[1], 2)]
+
+
+def crossings(time, value, threshold, rising=True):
+    """Times where value passes threshold in one direction, linearly interpolated."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    below, above = value[:-1] < threshold, value[1:] >= threshold
+    index = np.flatnonzero(below & above if rising else ~below & ~above)
+    start, stop = value[index], value[index + 1]
+    return time[index] + (threshold - start) / (stop - start) * (time[index + 1] - time[index])
+
+
+# VCO
+
+def level_plan(levels):
+    """Start time of each level and the stop time, in seconds, for the VCTRL steps of the VCO run."""
+    starts, now = [], START_NS * 1e-9
+    for level in levels:
+        starts.append(now)
+        now += PERIODS_PER_LEVEL * (ESTIMATE_NS_PER_V * level + ESTIMATE_NS) * 1e-9
+    return starts, now
+
+
+def step_source(levels, starts):
+    """PWL points of the source that sets VCTRL - VDD, stepping 1 ns after each level's start."""
+    points = [f"0 {-levels[0]:.4f}"]
+    for previous, level, start in zip(levels, levels[1:], starts[1:]):
+        points.append(f"{start:.6g} {-previous:.4f} {start + 1e-9:.6g} {-level:.4f}")
+    return " ".join(points)
+
+
+def mean_period(edges, start, stop):
+    """Mean period of the rising edges between start and stop, after the edges that the step disturbs."""
+    inside = np.asarray(edges)[(np.asarray(edges) > start) & (np.asarray(edges) <= stop)][DROPPED_EDGES:]
+    if len(inside) < LEAST_PERIODS + 1:
+        raise ParamsError(f"the VCO gave {max(len(inside) - 1, 0)} settled periods between "
+                          f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns, not {LEAST_PERIODS}")
+    return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+def line_through(levels, periods):
+    """T0 and td of T = T0 (VDD - VCTRL) + 2 td through two measured points."""
+    (low, high), (short, long) = levels, periods
+    if not high > low:
+        raise ParamsError("the two levels must rise")
+    t0 = (long - short) / (high - low)
+    if not t0 > 0:
+        raise ParamsError(f"the period does not grow as VCTRL falls ({short * 1e9:.3f} ns at {low} V, "
+                          f"{long * 1e9:.3f} ns at {high} V below VDD)")
+    return t0, (short - t0 * low) / 2
+
+
+def level_for(rate, t0, td, levels):
+    """VDD - VCTRL at which the line gives a period of 1/rate, within reach of the two levels."""
+    level = (1 / rate - 2 * td) / t0
+    low, high = levels
+    margin = REACH * (high - low)
+    if not low - margin <= level <= high + margin:
+        raise ParamsError(f"{rate / 1e6:g} MHz lies {level:.3f} V below VDD, too far outside the levels "
+                          f"{low} and {high} V at which the VCO was run")
+    return level
+
+
+def vco_figures(time, clock, vdd):
+    levels = LEVELS["16m"] + LEVELS["8m"]
+    starts, stop = level_plan(levels)
+    if time[-1] < stop * (1 - 1e-6):
+        raise ParamsError(f"the VCO run ends at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    edges = crossings(time, clock, vdd / 2)
+    bounds = list(starts[1:]) + [stop]
+    periods = [mean_period(edges, start, end) for start, end in zip(starts, bounds)]
+    figures = {}
+    for index, level in enumerate(levels):
+        figures[f"period_{index + 1}_ns"] = periods[index] * 1e9
+        figures[f"level_{index + 1}_v"] = level
+    for pair, (key, rate) in enumerate(RATES.items()):
+        t0, td = line_through(LEVELS[key], periods[2 * pair:2 * pair + 2])
+        level = level_for(rate, t0, td, LEVELS[key])
+        figures[f"vctrl_{key}_v"] = vdd - level
+        figures[f"t0_{key}_ns_per_v"] = t0 * 1e9
+        figures[f"td_{key}_ns"] = td * 1e9
+    return figures
+
+
+# pfd
+
+def reset_overlaps(time, up, down, vdd):
+    """How long UP and DN are both high after each rising edge of the later one."""
+    threshold = vdd / 2
+    up_rise, up_fall = crossings(time, up, threshold), crossings(time, up, threshold, rising=False)
+    down_rise, down_fall = crossings(time, down, threshold), crossings(time, down, threshold, rising=False)
+    if len(up_rise) != len(down_rise):
+        raise ParamsError(f"UP rose {len(up_rise)} times and DN {len(down_rise)} times")
+    overlaps = []
+    for up_edge, down_edge in zip(up_rise, down_rise):
+        both = max(up_edge, down_edge)
+        up_end, down_end = up_fall[up_fall > up_edge][:1], down_fall[down_fall > down_edge][:1]
+        if not len(up_end) or not len(down_end):
+            raise ParamsError(f"UP or DN never falls after {both * 1e9:.2f} ns")
+        overlaps.append(min(up_end[0], down_end[0]) - both)
+    return np.array(overlaps)
+
+
+def pfd_figures(time, up, down, vdd):
+    overlaps = reset_overlaps(time, up, down, vdd)
+    if len(overlaps) != PFD_EVENTS:
+        raise ParamsError(f"UP and DN were both high {len(overlaps)} times, not {PFD_EVENTS}")
+    if np.any(overlaps <= 0):
+        raise ParamsError("UP and DN did not overlap on every edge pair")
+    figures = {f"pfd_reset_{index + 1}_ns": value * 1e9 for index, value in enumerate(overlaps)}
+    figures["pfd_reset_ns"] = float(np.mean(overlaps)) * 1e9
+    return figures
+
+
+# simulation
+
+def figures_in(text):
+    """'name = number' lines, each a finite number; a later line wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = loop_margin.number(match.group(2), match.group(1))
+    return found
+
+
+def write_spiceinit(folder):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise ParamsError("PDK_ROOT is not set")
+    osdi = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / name).exists():
+            raise ParamsError(f"{osdi / name} is missing")
+        lines.append(f"osdi {osdi / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(name, folder, outputs=(), **fields):
+    """Writes model/params_NAME.sp into folder with its fields filled in, runs it and returns its log.
+
+    The files the deck writes are removed first, so a run that writes none of them cannot leave an
+    older copy behind to be read.
+    """
+    template = DeckTemplate((ROOT / "model" / f"params_{name}.sp").read_text())
+    deck = Path(folder) / f"params_{name}.sp"
+    log = Path(folder) / f"params_{name}.log"
+    for output in outputs:
+        (Path(folder) / output).unlink(missing_ok=True)
+    deck.write_text(template.substitute(root=ROOT, **fields))
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    failure = SIMULATOR_FAILURE.search(text)
+    if status != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {status}"
+        raise ParamsError(f"params_{name} failed ({reason}), see {log}")
+    missing = [output for output in outputs if not (Path(folder) / output).is_file()]
+    if missing:
+        raise ParamsError(f"params_{name} wrote no {', '.join(missing)}, see {log}")
+    return text
+
+
+def latch_node(netlist):
+    """The VCO latch's output inside Xvco: flattened by extraction, hierarchical in the schematic."""
+    return "xvco.xlatch_q" if re.search(r"\bxlatch_q\b", Path(netlist).read_text()) else "xvco.xlatch.q"
+
+
+def measure(folder, header, netlist, vdd):
+    write_spiceinit(folder)
+    report = {"vdd_v": vdd}
+
+    # VCO at four levels
+    levels = LEVELS["16m"] + LEVELS["8m"]
+    starts, stop = level_plan(levels)
+    simulate("vco", folder, outputs=["vco_ck.txt"], header=header, netlist=netlist,
+             steps=step_source(levels, starts), stop=f"{stop:.6g}")
+    time, (clock,) = read_waveform(Path(folder) / "vco_ck.txt", 1)
+    vco = vco_figures(time, clock, vdd)
+    print_figures(vco)
+    report.update(vco)
+
+    # pump, filter and preset at the two points
+    text = simulate("load", folder, outputs=ADMITTANCES, header=header, netlist=netlist, latch=latch_node(netlist),
+                    vdd=f"{vdd:.6g}", level_16m=f"{vco['vctrl_16m_v']:.5f}", level_8m=f"{vco['vctrl_8m_v']:.5f}")
+    load = figures_in(text)
+    load.update(figures_in("\n".join(loop_margin.filter_report(folder))))
+    print_figures(load)
+    report.update(load)
+
+    # pfd reset
+    simulate("pfd", folder, outputs=["pfd_up_dn.txt"], header=header)
+    time, (up, down) = read_waveform(Path(folder) / "pfd_up_dn.txt", 2)
+    pfd = pfd_figures(time, up, down, vdd)
+    print_figures(pfd)
+    report.update(pfd)
+
+    check(report)
+    return report
+
+
+def check(report):
+    missing = [name for name in NAMES if name not in report]
+    if missing:
+        raise ParamsError("missing: " + ", ".join(missing))
+    for name in NAMES:
+        value = report[name]
+        if not math.isfinite(value) or value <= 0:
+            raise ParamsError(f"{name} = {value} is not a positive number")
+
+
+def print_figures(figures):
+    """A run's own figures; those of params.txt are printed once, at the end."""
+    lines = format_figures({name: value for name, value in figures.items() if name not in NAMES})
+    print("\n".join(lines), flush=True)
+
+
+def format_figures(figures):
+    return [f"{name} = {float(value):.6g}" for name, value in figures.items()]
+
+
+def corner_inputs():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ParamsError("not set: " + ", ".join(missing))
+    folder, header, netlist = (os.environ[name] for name in names[:3])
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ParamsError(f"{path} is missing")
+    return folder, header, netlist, loop_margin.number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+
+
+def run():
+    """Measures the loop's parameters at the corner and writes params.txt; returns them."""
+    folder, header, netlist, vdd = corner_inputs()
+    report = measure(folder, header, netlist, vdd)
+    lines = format_figures({name: report[name] for name in NAMES})
+    (Path(folder) / "params.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines), flush=True)
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The loop's parameters from block runs at the corner that signoff sets.")
+    parser.parse_args(argv)
+    try:
+        run()
+    except (ParamsError, loop_margin.MarginError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+from model.loop_margin import values_from, worst_margin
+from tools.plots import PlotError, figures, main, margin_at_rate, tuning_curve
+
+CASES = Path(__file__).parent / "cases"
+
+
+class TuningCurve(unittest.TestCase):
+    def test_steps_that_oscillate(self):
+        curve = tuning_curve(CASES / "plots_vco_tune.log")
+        self.assertEqual(curve.shape, (4, 2))
+        self.assertEqual(list(curve[:, 0]), [0.3, 0.4, 0.7, 1.2])
+        self.assertAlmostEqual(curve[2, 1], 7.16908)
+
+    def test_too_few_steps_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "run.log"
+            log.write_text("step vctrl 0.3 f_mhz 4.0 td_ns 4.0\nstep vctrl 0.4 f_mhz 0 td_ns 1\n")
+            with self.assertRaises(PlotError):
+                tuning_curve(log)
+
+    def test_figures(self):
+        self.assertEqual(figures(CASES / "plots_vco_tune.log"), {"fmin_mhz": "4.54991"})
+
+
+class MarginAtRate(unittest.TestCase):
+    given = {"t0_16m_ns_per_v": "263.35", "td_16m_ns": "3.865", "t0_8m_ns_per_v": "280", "td_8m_ns": "3.2",
+             "icp_up_16m_ua": "2.013", "icp_dn_16m_ua": "2.4", "icp_up_8m_ua": "1.7", "icp_dn_8m_ua": "2.027",
+             "r_kohm": "80.24", "c1_pf": "30.10", "c2_pf": "0.839"}
+
+    def test_each_rate_uses_its_own_figures(self):
+        values = values_from(self.given)
+        for rate in (8e6, 16e6):
+            self.assertAlmostEqual(margin_at_rate(values, rate), worst_margin(values, rate)[0], places=6)
+
+    def test_held_beyond_the_measured_rates(self):
+        values = values_from(self.given)
+        self.assertNotAlmostEqual(margin_at_rate(values, 20e6), margin_at_rate(values, 16e6), places=1)
+        self.assertAlmostEqual(margin_at_rate(values, 20e6),
+                               worst_margin({**values, **values["16m"]}, 20e6)[0], places=6)
+
+
+class Command(unittest.TestCase):
+    def test_missing_run_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(main(["--spec", str(Path(folder) / "none"), "--out", folder, "tuning"]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

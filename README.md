@@ -59,8 +59,13 @@ cells beside the drawn VCO. CI prints its own table on every landing.
 | vco_runs_8us (periods, own row) | at least 60 | 86 | 79 | 95 | met |
 | ber_20m_tt (bits, stretch) | 0 | 0 | | | met |
 | power_16m_stretch (uW, stretch) | at most 40 | 49.2 | | | missed |
-| pm_8m, pm_16m, model_lock_agree | | | | | not built |
-| lockdet_bench, lockdet_reset, lockdet slack and route | | | | | not built |
+| pm_8m (deg, model) | at least 50 | 62.11 | 65.55 | 55.36 | met |
+| pm_16m (deg, model) | at least 50 | 56.46 | 51.83 | 60.83 | met |
+| model_lock_agree (%, model against transistors) | at most 25 | 7.37 | 4.22 | 0.03 | met |
+| lockdet_bench (failures, Icarus) | 0 | 0 | | | met |
+| lockdet_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
+| lockdet_setup_slack, lockdet_hold_slack (ns, routed) | at least 0 | 0.718, 0.139 | | | met |
+| lockdet_route (violations, routed) | 0 | 0 | | | met |
 
 The drawn VCO's own configuration, `signoff run signoff/nutrec_vco.toml`, ends SIGNOFF PASS: zero DRC errors, an
 LVS match (111 devices, 7 ports), and fmax of 29.88, 32.97 and 33.14 MHz on the extracted netlist at tt, ss and ff,
@@ -82,8 +87,8 @@ end:
 The 8 Mbit/s receiver locks in 46.2 symbols at tt, 32.2 at ss and 56.3 at ff, the 20 Mbit/s receiver in 63.8 at tt,
 and the receiver powered up with EN tied to VDD in 79.9 at tt. Five mismatch samples of cdr16 at tt
 (`make mismatch`) give 0 bit errors, lock in 39.3 to 43.3 symbols and a sampling point of 0.597 to 0.608 UI at
-flag + 32 (Mismatch in the loop). The loop's phase margin is not yet a row. The model of Loop phase margin
-gives 52.0 degrees at its worst (16 Mbit/s, ss) with the extracted VCO's gain.
+flag + 32 (Mismatch in the loop). The datasheet (doc/datasheet.rst) gives the supply current, the random-jitter
+estimate, the comparators' input range, the sink's headroom, the filter over the corners and the plots.
 
 ### Run time
 
@@ -124,11 +129,16 @@ are kept out of CI for their run time. doc/ records the crossing, mismatch and i
 | make mismatch | cdr16 at tt with five mismatch samples |
 | make rails | cdr16 started from each rail at tt and ss |
 | make idle | a lock after 20 us of idle line and 2 us of EN low |
+| make prbs | the real-number model with PRBS15 at 8 and 16 Mbit/s at each corner (Real-number model) |
+| make sweep | the real-number model from 6.4 to 20 Mbit/s at each corner |
+| make datasheet | the comparator's noise, the sink's headroom and the ramp-driven comparator at the three corners |
+| make plots | the datasheet's plots from a sign-off run's folder (needs matplotlib) |
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, Icarus Verilog 13, KLayout, Python 3 with NumPy and gdstk, the IHP SG13G2
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification's limits in
+The project needs ngspice 45 with OSDI, Icarus Verilog 13, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Python 3 with NumPy and gdstk (matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off tool that judges every figure against the specification's limits in
 `signoff/nutrec.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending` with its reason, and that list is printed by CI.
 
@@ -138,10 +148,11 @@ every failing item is listed in `signoff/pending` with its reason, and that list
 |---|---|
 | cells/ | one subcircuit a file, and the top level nutrec_top |
 | layout/ | the VCO's layout script |
-| model/ | the per-symbol loop model |
+| model/ | the loop's parameters from block runs, the per-symbol loop margin, the real-number model and its runs |
 | rtl/ | the lock detector |
+| flow/ | the lock detector's run through the kit's stock OpenROAD flow |
 | benches/ | ngspice decks and their measurement scripts |
 | tools/ | gm/ID, threshold and delay tables from kit sweeps, and the line stimulus |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement and model code, and the planted faults |
-| doc/ | design review, design failures, loop margin, crossings, mismatch, logic cells, the VCO layout plot |
+| doc/ | datasheet, design review, design failures, loop margin, real-number model, lock detector, crossings, mismatch, logic cells, plots |
