@@ -15,7 +15,7 @@ logic samples the pump requests on the falling edge of RCLK and raises LOCK afte
 
 .. image:: plot_lock.png
 
-The lock transient above is cdr16 at tt_1v20_27C in the clean-clone ``.ci/run`` of commit 345062b (VCO extracted,
+The lock transient above is cdr16 at tt_1v20_27C in the clean-clone ``.ci/run`` of commit c9348bb (VCO extracted,
 other blocks schematic): the filter starts at VSS, the preset pulls VCTRL to 0.90 V while EN is low, and LOCK rises
 40.3 symbols after EN.
 
@@ -77,11 +77,11 @@ Operating conditions
 Results
 -------
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/nutrec.toml`` in the clean-clone
-``.ci/run`` of commit 345062b. The circuits have not changed since. The VCO is simulated from its extracted layout
-and every other block from its schematic with estimated wire loads. The margins come from the loop_pm bench and the
-lock detector's figures from its three benches, run with ``signoff sim signoff/nutrec.toml BENCH`` on the present
-commit. The model's figures are marked.
+The figures come from ``signoff run signoff/nutrec.toml`` in the clean-clone ``.ci/run`` of commit c9348bb, which
+ended SIGNOFF PASS. The VCO is simulated from its extracted layout and every other block from its schematic with
+estimated wire loads. The margins come from the loop_pm bench (the per-symbol model with its parameters from block
+runs at the corner), the model's lock time from model_lock, and the lock detector's figures from its three benches.
+The model's figures are marked.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,10 @@ commit. The model's figures are marked.
      -
      -
      - OpenROAD flow and the kit's DRC deck
+
+The lock detector's violations count routing, antenna and DRC errors. The kit's DRC deck also reports 15
+chip-level density and coverage markers on the 99.8 um block, which only the chip's fill can meet. lockdet_flow
+prints them as density_markers, and they are not counted (Lock detector).
 
 The power row misses the stretch goal of 40 uW. The VCO alone draws 25.1 uW at 16 MHz against its budget of
 16 uW, and this stays listed in signoff/pending.
@@ -450,5 +454,4 @@ Plots
 -----
 
 The plots are written by ``tools/plots.py`` (``make plots SPEC=...``) from the run folder of a whole sign-off run.
-Those in this document come from the folder of the CI run above, with plot_margin.png from the loop_pm runs on the
-present commit.
+Those in this document come from the folder of the CI run above.

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
 L4. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
 Unless a row says otherwise, a figure comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
-b0f495f, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
+c9348bb, which ended SIGNOFF PASS, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
 schematics with estimated wire loads.
 
 .. list-table::
@@ -135,8 +135,8 @@ schematics with estimated wire loads.
      - CI over its budget
      - Tolerances chosen against a reltol 1e-4, trtol 1 reference, fewer transistors in the detector and
        sampler, and the drawn VCO's configuration run beside the receiver's.
-     - In the ``.ci/run`` of b0f495f (58.5 minutes in all) cdr8 took 44 to 50 minutes and cdr16 32 to 35
-       minutes, against 25. Still missed after three attempts, listed as run_time in signoff/pending.
+     - In the ``.ci/run`` of c9348bb (52.0 minutes in all) cdr8 took 34.6 to 39.5 minutes and cdr16 24.9 to
+       26.8 minutes, against 25. Still missed after three attempts, listed as run_time in signoff/pending.
    * - L3
      - After lock the recovered clock settles with a time constant near R C1 (about 46 symbols), so the sampling
        point moves from 0.59 to 0.51 UI within the counted window, and a figure at flag + 32 alone hides it.

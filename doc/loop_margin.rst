@@ -122,7 +122,7 @@ Measured parameters
 
 The figures come from ``signoff sim CONFIG loop_pm --corner CORNER --samples 0`` with a configuration that includes
 ``signoff/nutrec.toml`` and adds the loop_pm bench, on the working tree based on commit 345062b (run folders
-build/ha/pm_tt, pm_ss and pm_ff).
+build/ha/pm_tt, pm_ss and pm_ff). The clean-clone ``.ci/run`` of commit c9348bb gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -145,7 +145,8 @@ each corner from the cells of commit 345062b (``signoff sim build/hb/x.toml para
 run folders build/hb/params_tt, params_ss_1v08_m40C and params_ff_1v32_105C, copied to build/hb/params_tt.txt,
 params_ss.txt and params_ff.txt). The tests use typed-in files (tests/cases/model_params_tt.txt, _ss and _ff)
 taken from the figures of Loop phase margin, section With the drawn VCO, and from cp_range and pfd at each corner.
-Both give the same figures to within a symbol.
+Both give the same figures to within a symbol. The lock times against the transistors below were also given,
+unchanged, by model_lock in the clean-clone ``.ci/run`` of commit c9348bb.
 
 Lock time against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -44,6 +44,14 @@ class MarginAtRate(unittest.TestCase):
 
 
 class Command(unittest.TestCase):
+    def test_every_plot_by_default(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(main(["--spec", str(Path(folder) / "none"), "--out", folder]), 1)
+
+    def test_unknown_plot_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(main(["--spec", folder, "--out", folder, "tuning", "noise"]), 1)
+
     def test_missing_run_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(main(["--spec", str(Path(folder) / "none"), "--out", folder, "tuning"]), 1)

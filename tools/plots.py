@@ -158,9 +158,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run.")
     parser.add_argument("--spec", default="build/signoff/nutrec/spec", help="the run's spec folder")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("plots", nargs="*", default=list(PLOTS), choices=list(PLOTS))
+    parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)} (default: all)")
     arguments = parser.parse_args(argv)
 
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        print(f"error: no plot named {', '.join(unknown)}", file=sys.stderr)
+        return 1
     spec, out = Path(arguments.spec), Path(arguments.out)
     if not spec.is_dir():
         print(f"error: {spec} is not a folder", file=sys.stderr)
@@ -170,7 +174,7 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    for name in arguments.plots:
+    for name in arguments.plots or list(PLOTS):
         try:
             PLOTS[name](spec, out, plt)
         except (PlotError, MeasurementError, MarginError, OSError, ValueError) as error:

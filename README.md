@@ -38,10 +38,13 @@ linear in VDD - VCTRL. The loop filter returns to VDD for the same reason, so a 
 
 ## Results
 
-The figures come from one `.ci/run` (`make check`) of commit b0f495f on a clean clone, on eight cores, read from its
-report and run folders. The VCO is simulated from its extracted layout, and every other block from its schematic
-with estimated wire loads. signoff labels these rows 'on the schematic', because each bench also holds schematic
-cells beside the drawn VCO. CI prints its own table on every landing.
+The figures come from one `.ci/run` (`make check`) of commit c9348bb on a clean clone with an empty HOME, on eight
+cores, read from its report and run folders. `signoff run signoff/nutrec.toml` ended SIGNOFF PASS. The VCO is
+simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff
+labels the transistor rows 'on the schematic', because each bench also holds schematic cells beside the drawn VCO.
+The phase margins come from the per-symbol model with its parameters from block runs at the same corner
+(Loop phase margin), and model_lock_agree compares the real-number model with a transistor run to the flag
+(Real-number model). CI prints its own table on every landing.
 
 | Row | Limit | tt 1.20 V 27 C | ss 1.08 V -40 C | ff 1.32 V 105 C | Status |
 |---|---|---|---|---|---|
@@ -93,23 +96,24 @@ estimate, the comparators' input range, the sink's headroom, the filter over the
 ### Run time
 
 Each whole-receiver transient runs at a 0.1 ns maximum step, reltol 1e-3 and trtol 7, and nearly all of its time
-is the evaluation of 312 PSP transistors. In the run above, `make check` took 58.5 minutes, of which `signoff run
-signoff/nutrec.toml` took 57 min 20 s and `signoff run signoff/nutrec_vco.toml`, beside it on two cores, 20 min 38 s.
-Ten simulations shared the eight cores, and the idle-line run of `make idle` took one more for the first 42 minutes.
-Each run's wall time:
+is the evaluation of 312 PSP transistors. In the run above, `make check` took 52.0 minutes, of which `signoff run
+signoff/nutrec.toml` took 50 min 49 s (47.9 minutes of rows and 2.9 minutes of planted faults) and `signoff run
+signoff/nutrec_vco.toml`, beside it on two cores, 17 min 37 s. Each run's wall time:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| cdr16 | 32.0 min | 34.9 min | 31.9 min |
-| cdr8 | 48.3 min | 44.4 min | 50.3 min |
-| cdr20 | 25.7 min | | |
-| cdr16_pwrup | 28.9 min | | |
-| vco_tune | 11.1 min | 10.7 min | 10.3 min |
-| vco_run | 3.5 min | 3.8 min | 3.3 min |
-| vco_duty (30 samples) | 0.8 min each | | |
+| cdr16 | 25.0 min | 26.8 min | 24.9 min |
+| cdr8 | 37.8 min | 34.6 min | 39.5 min |
+| cdr20 | 18.7 min | | |
+| cdr16_pwrup | 20.4 min | | |
+| model_lock | 5.4 min | 8.0 min | 4.8 min |
+| vco_tune | 9.5 min | 9.9 min | 7.8 min |
+| vco_run | 3.4 min | 3.5 min | 3.3 min |
+| loop_pm | 1.6 min | 1.5 min | 1.9 min |
+| lockdet_flow | 1.6 min | | |
 
-The budget of 25 minutes a run is missed by every whole-receiver run. It is listed in `signoff/pending` with the
-three attempts made (Design failures, Whole-receiver run time).
+The budget of 25 minutes a run is missed by cdr8 at every corner and by cdr16 at ss. It is listed in
+`signoff/pending` with the three attempts made (Design failures, Whole-receiver run time).
 
 ## Running it
 
