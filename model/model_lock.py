@@ -6,7 +6,6 @@ from cells/. The model's parameters come from model/params.py, run afresh at the
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,13 +16,13 @@ sys.path.insert(0, str(ROOT / "model"))
 import run_model  # noqa: E402
 from run_model import ModelError, cdr_measure, cem  # noqa: E402
 from waveform import MeasurementError, load  # noqa: E402
+from params import SIMULATOR_FAILURE  # noqa: E402
 
 RATE = 16e6
 SYMBOLS = 450
 RECEIVER_CELLS = ["nutrec_bias", "nutrec_pfd", "nutrec_cp", "nutrec_cpamp", "nutrec_lf", "nutrec_samp", "nutrec_top"]
 DETECTOR = "$ROOT/build/rtl/nutrec_lockdet.vvp"
 COSIM_LINK = "cosim_lockdet"
-FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b", re.IGNORECASE | re.MULTILINE)
 
 
 def environment(name):
@@ -90,7 +89,7 @@ def transistor_lock(folder):
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text()
-    if result.returncode or FAILURE.search(text):
+    if result.returncode or SIMULATOR_FAILURE.search(text):
         raise ModelError(f"the transistor run failed (see {folder / 'ngspice.log'})")
     vdd = float(environment("SIGNOFF_VDD"))
     figures = cdr_measure.measure(load(folder / "cdr.txt", cdr_measure.COLUMNS), RATE, vdd)

@@ -11,8 +11,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_margin  # noqa: E402
+from waveform import crossings  # noqa: E402
 
 RATES = {"16m": 16e6, "8m": 8e6}
 
@@ -79,15 +81,6 @@ def read_waveform(path, signals):
     if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
         raise ParamsError(f"{path} has a time column that does not rise or a value that is not finite")
     return time, [data[:, column] for column in range(1, data.shape[1], 2)]
-
-
-def crossings(time, value, threshold, rising=True):
-    """Times where value passes threshold in one direction, linearly interpolated."""
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    below, above = value[:-1] < threshold, value[1:] >= threshold
-    index = np.flatnonzero(below & above if rising else ~below & ~above)
-    start, stop = value[index], value[index + 1]
-    return time[index] + (threshold - start) / (stop - start) * (time[index + 1] - time[index])
 
 
 # VCO

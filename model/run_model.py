@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import cdr_measure  # noqa: E402
 import cem  # noqa: E402
 from waveform import MeasurementError, crossings  # noqa: E402
+from params import NAMES  # noqa: E402
 
 SOURCES = ["model/nutrec_loop_tb.sv", "model/nutrec_loop.sv", "rtl/nutrec_lockdet.sv"]
 SIGNALS = ["din", "en", "rclk", "rdata", "lock", "up", "dn"]
@@ -25,10 +26,6 @@ HALF_EDGE_PS = 0.5
 
 # symbols after EN: 250 to lock, 32 to settle, 127 to count, and a few to spare
 LOCK_SYMBOLS = 420
-
-REQUIRED = ["vdd_v", "vctrl_16m_v", "vctrl_8m_v", "t0_16m_ns_per_v", "td_16m_ns", "t0_8m_ns_per_v", "td_8m_ns",
-            "icp_up_16m_ua", "icp_dn_16m_ua", "icp_up_8m_ua", "icp_dn_8m_ua", "r_kohm", "c1_pf", "c2_pf",
-            "vpreset_v", "pfd_reset_ns"]
 
 
 class ModelError(Exception):
@@ -55,7 +52,7 @@ def read_params(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise ModelError(f"{path} line {number} is garbled: {line}") from None
-    missing = [name for name in REQUIRED if name not in values]
+    missing = [name for name in NAMES if name not in values]
     if missing:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
     return values

@@ -162,7 +162,7 @@ class Parameters(Model, unittest.TestCase):
     def test_typical_file_reads(self):
         values = run_model.read_params(TYPICAL)
         self.assertEqual(values["c1_pf"], 30.10)
-        self.assertEqual(len(values), len(run_model.REQUIRED))
+        self.assertEqual(len(values), len(run_model.NAMES))
 
     def test_missing_name_fails(self):
         with self.assertRaises(ModelError):

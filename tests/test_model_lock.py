@@ -43,12 +43,12 @@ class SimulatorLog(unittest.TestCase):
     def test_stops_and_errors_are_failures(self):
         for text in ("doAnalyses: TRAN:  Timestep too small; trouble with node xtop.vctrl\n",
                      "Error: no such vector lock\n", "run simulation(s) aborted\n"):
-            self.assertTrue(model_lock.FAILURE.search("Circuit: cdr16_lock\n" + text), text)
+            self.assertTrue(model_lock.SIMULATOR_FAILURE.search("Circuit: cdr16_lock\n" + text), text)
 
     def test_the_flag_stop_is_no_failure(self):
         text = ("8 : condition met: stop  when v(lock) > 0.5\ndoAnalyses: Too many iterations without convergence\n"
                 "\ntran simulation interrupted\n")
-        self.assertIsNone(model_lock.FAILURE.search(text))
+        self.assertIsNone(model_lock.SIMULATOR_FAILURE.search(text))
 
 
 class Environment(unittest.TestCase):

@@ -2,8 +2,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from model.loop_margin import values_from, worst_margin
-from tools.plots import PlotError, figures, main, margin_at_rate, tuning_curve
+from model.loop_margin import read_figures, values_from, worst_margin
+from tools.plots import PlotError, main, margin_at_rate, tuning_curve
 
 CASES = Path(__file__).parent / "cases"
 
@@ -23,7 +23,7 @@ class TuningCurve(unittest.TestCase):
                 tuning_curve(log)
 
     def test_figures(self):
-        self.assertEqual(figures(CASES / "plots_vco_tune.log"), {"fmin_mhz": "4.54991"})
+        self.assertEqual(read_figures([CASES / "plots_vco_tune.log"]), {"fmin_mhz": "4.54991"})
 
 
 class MarginAtRate(unittest.TestCase):

@@ -1,7 +1,6 @@
 """Datasheet plots from a sign-off run's folder (build/signoff/nutrec/spec by default)."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -10,11 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.waveform import MeasurementError, crossings, load  # noqa: E402
-from model.loop_margin import MarginError  # noqa: E402
+from model.loop_margin import MarginError, read_figures  # noqa: E402
 
 CORNERS = ["tt_1v20_27C", "ss_1v08_m40C", "ff_1v32_105C"]
 STEP = re.compile(r"^step vctrl (\S+) f_mhz (\S+) td_ns (\S+)")
-FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 SIZE = (6.4, 3.6)
 
 
@@ -34,15 +32,6 @@ def tuning_curve(log):
     if len(points) < 3:
         raise PlotError(f"{log}: fewer than three oscillating steps")
     return np.array(points)
-
-
-def figures(log):
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
 
 
 def clock_periods(folder, vdd):
@@ -101,7 +90,7 @@ def plot_lock(spec, out, plt, corner="tt_1v20_27C"):
 def plot_half_period(spec, out, plt):
     values = []
     for log in sorted((spec / "vco_duty").glob("tt_1v20_27C_sample_*/run.log")):
-        text = figures(log).get("half_diff_pct")
+        text = read_figures([log]).get("half_diff_pct")
         if text is None:
             raise PlotError(f"{log}: no half_diff_pct")
         values.append(float(text))
@@ -133,7 +122,7 @@ def margin_at_rate(values, rate):
 
 
 def plot_margin(spec, out, plt):
-    from model.loop_margin import read_figures, values_from
+    from model.loop_margin import values_from
 
     rates = np.linspace(6.4e6, 20e6, 28)
     figure, axis = plt.subplots(figsize=SIZE)
