@@ -1,10 +1,9 @@
 bias generator at the operating point
 
 Vdd vdd 0 {vdd}
-* the bias must be up with EN low
-Ven en 0 0
+Ven en 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
 
 * test units with drains at mid-rail
 Vmidn drain_n 0 {vdd/2}
@@ -16,10 +15,12 @@ XPtest drain_p vbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 op
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
+let vbna_v = v(vbna)
 let unit_n_ua = -i(Vmidn) * 1e6
 let unit_p_ua = i(Vmidp) * 1e6
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
+echo "vbna_v = $&vbna_v"
 echo "unit_n_ua = $&unit_n_ua"
 echo "unit_p_ua = $&unit_p_ua"
 .endc

@@ -5,7 +5,7 @@ cp_amp: loop gain of the pump's dump amplifier in its unity-gain connection
 * bias
 Vbias vdd_bias 0 {vdd}
 Ibias vdd_bias ibias 5u
-Xbias vdd_bias 0 ibias vdd_bias vbn vbp nutrec_bias
+Xbias vdd_bias 0 ibias vdd_bias vbn vbp vbna nutrec_bias
 
 * amplifier
 Vamp vdd_amp 0 {vdd}

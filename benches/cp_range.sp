@@ -5,7 +5,7 @@ cp_range: pump output current against VCTRL, floor clamp and preset
 * bias
 Vbias vdd_bias 0 {vdd}
 Ibias vdd_bias ibias 5u
-Xbias vdd_bias 0 ibias vdd_bias vbn vbp nutrec_bias
+Xbias vdd_bias 0 ibias vdd_bias vbn vbp vbna nutrec_bias
 
 * logic drivers
 * dc values set the held state for the sweeps, the waveforms give idle and then a long DN
@@ -27,17 +27,17 @@ Xenlow enlow 0 vdd_logic 0 sg13g2_buf_1
 
 * pump under test
 Vcp vdd_cp 0 {vdd}
-Xcp vdd_cp 0 up upb dn dnb en vbn vbp vctrl vfilt nutrec_cp
+Xcp vdd_cp 0 up upb dn dnb en vbn vbp vbna vctrl vfilt nutrec_cp
 Xlf vdd_cp vctrl vfilt nutrec_lf
 Vhold hold 0 {mid}
 Rhold vctrl hold 100
 
 * preset copies, one from each rail
 Vcplow vdd_low 0 {vdd}
-Xcplow vdd_low 0 idle idleb idle idleb enlow vbn vbp vctrl_low vfilt_low nutrec_cp
+Xcplow vdd_low 0 idle idleb idle idleb enlow vbn vbp vbna vctrl_low vfilt_low nutrec_cp
 Xlflow vdd_low vctrl_low vfilt_low nutrec_lf
 Vcphigh vdd_high 0 {vdd}
-Xcphigh vdd_high 0 idle idleb idle idleb enlow vbn vbp vctrl_high vfilt_high nutrec_cp
+Xcphigh vdd_high 0 idle idleb idle idleb enlow vbn vbp vbna vctrl_high vfilt_high nutrec_cp
 Xlfhigh vdd_high vctrl_high vfilt_high nutrec_lf
 .ic v(vctrl)={mid} v(vfilt)={mid} v(vctrl_low)=0 v(vfilt_low)=0 v(vctrl_high)={vdd} v(vfilt_high)={vdd}
 

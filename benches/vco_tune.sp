@@ -8,7 +8,7 @@ Vdd vdd 0 pwl(0 0 50n {vdd})
 Vlevel level 0 {vdd}
 Rlevel level 0 1meg
 Ibias vdd ibias pwl(0 0 50n 5u)
-Xbias vdd 0 ibias en vbn vbp nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
 Ven ensrc 0 pwl(0 0 300n 0 300.2n {vdd})
 Ren ensrc en 1k
 
@@ -28,7 +28,7 @@ Xvco vdd 0 vctrl vbn en ck ckb nutrec_vco
 .if (pump == 1)
 Vddp vddp 0 {vdd}
 Ibiasp vddp ibiasp 5u
-Xbiasp vddp 0 ibiasp enpump vbnp vbpp nutrec_bias
+Xbiasp vddp 0 ibiasp enpump vbnp vbpp vbnap nutrec_bias
 Renpump vddp enpump 1k
 Vupin upin 0 0
 Vdnin dnin 0 0
@@ -38,7 +38,7 @@ Xupb upb upr vddp 0 sg13g2_inv_1
 Xup up upb vddp 0 sg13g2_inv_1
 Xdnb dnb dnr vddp 0 sg13g2_inv_1
 Xdn dn dnb vddp 0 sg13g2_inv_1
-Xcp vddp 0 up upb dn dnb enpump vbnp vbpp pctrl pfilt nutrec_cp
+Xcp vddp 0 up upb dn dnb enpump vbnp vbpp vbnap pctrl pfilt nutrec_cp
 Xlf vddp pctrl pfilt nutrec_lf
 Vpump pctrl 0 0.7
 .endif

@@ -11,7 +11,7 @@ vctrl_load: admittance at VCTRL of the loop filter with the pump and the VCO att
 * bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
 Venin enin 0 {vdd}
 Renin enin en 1k
 
@@ -24,7 +24,7 @@ Xupb upb upr vdd 0 sg13g2_inv_1
 Xup up upb vdd 0 sg13g2_inv_1
 Xdnb dnb dnr vdd 0 sg13g2_inv_1
 Xdn dn dnb vdd 0 sg13g2_inv_1
-Xcp vdd 0 up upb dn dnb en vbn vbp vctrl vfilt nutrec_cp
+Xcp vdd 0 up upb dn dnb en vbn vbp vbna vctrl vfilt nutrec_cp
 
 * filter, VCO and the top level's wires on VCTRL and VFILT
 Xlf vdd vctrl vfilt nutrec_lf

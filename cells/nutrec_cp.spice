@@ -1,4 +1,4 @@
-.subckt nutrec_cp VDD VSS UP UPB DN DNB EN VBN VBP VCTRL VFILT
+.subckt nutrec_cp VDD VSS UP UPB DN DNB EN VBN VBP VBNA VCTRL VFILT
 
 * local pmos bias
 * The bias and down sinks are each a unit under a wide device on the same gate. The upper device
@@ -35,7 +35,6 @@ XMdowndump dump down_dump down_drain VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad
 
 * switch drive
 Xenb en_b EN VDD VSS sg13g2_inv_1
-Xenbuf en_buf en_b VDD VSS sg13g2_inv_1
 Xupout up_out_b UP EN VDD VSS sg13g2_nand2_1
 Xupdump up_dump_b UPB en_b VDD VSS sg13g2_nor2_1
 Xdownout down_out DNB en_b VDD VSS sg13g2_nor2_1
@@ -53,29 +52,8 @@ XMsenseload clamp_gate VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2
 * follower, sources the 2 uA down current with its gate 0.23 V under VDD at ss
 XMclamp VDD clamp_gate VCTRL VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* preset reference
-* 70 uA through 4.3 kOhm gives VDD - 0.30 V at tt and settles C1 from a rail within 1.1 us (ss).
-* The switches are wide at minimum length, and the top switch's drop is part of the 0.30 V.
-XMpretop preset_top en_buf VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRpre preset_top preset VSS rppd w=2u l=33u
-XMpreen preset en_b preset_sink VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* eight units of five VBN units each, gm/ID 14 at L 2u: 1.2 uA/um
-* One instance with m=8, because the units only set the preset current and need not match.
-* It costs one model evaluation, and the kit scales its mismatch by 1/sqrt(m).
-XMpre preset_sink VBN VSS VSS sg13_lv_nmos w=7.5u l=2u m=8 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-
-* preset switches
-* The pmos halves carry the final approach near VDD - 0.3 V, where the nmos halves are weak,
-* and the nmos halves carry the start from VSS.
-XMprefiltn VFILT en_b preset VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMprefiltp1 VFILT en_buf preset VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMprefiltp2 VFILT en_buf preset VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMprectrln VCTRL en_b preset VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMprectrlp VCTRL en_buf preset VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* With EN high the preset node is parked on the dump node, so the off switches above see only the
-* amplifier's offset. Their leakage into the filter at 105 C is then negligible.
-XMparkn dump en_buf preset VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMparkp dump en_b preset VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* preset, on the always-on bias line
+Xpreset VDD VSS EN VBNA VCTRL VFILT nutrec_preset
 
 * wire loads at 0.15 fF/um of metal1 or metal2 (the kit's Magic extraction rules, one neighbour at twice the minimum spacing)
 * source side
@@ -91,7 +69,7 @@ CWdown_mid1 down_mid1 VSS 1.5f
 CWdown_mid2 down_mid2 VSS 1.5f
 
 * switch side
-* 50 um from the four switches and the park switches to the amplifier's output
+* 50 um from the four switches to the amplifier's output
 CWdump dump VSS 7.5f
 * 40 um past the switches, the amplifier's input, the clamp and the preset switches
 CWvctrl VCTRL VSS 6f
@@ -104,19 +82,9 @@ CWdown_out down_out VSS 1.5f
 CWdown_dump down_dump VSS 1.5f
 * 20 um to the inverter and the two nand gates
 CWen EN VSS 3f
-* 60 um from the inverter to the gates and the preset's nmos halves
-CWen_b en_b VSS 9f
-* 40 um from the buffer to the preset's pmos halves
-CWen_buf en_buf VSS 6f
+* 40 um from the inverter to the gates
+CWen_b en_b VSS 6f
 * 10 um from the sense device to its load and the follower
 CWclamp_gate clamp_gate VSS 1.5f
-
-* preset
-* 10 um from the top switch to the resistor
-CWpreset_top preset_top VSS 1.5f
-* 40 um from the resistor to the preset and park switches
-CWpreset preset VSS 6f
-* 40 um along the eight preset sinks
-CWpreset_sink preset_sink VSS 6f
 
 .ends nutrec_cp

@@ -7,9 +7,9 @@ XBin D DIN VDD VSS sg13g2_buf_2
 CWd D VSS 15f
 
 * analog core
-Xbias VDD VSS IBIAS EN VBN VBP nutrec_bias
+Xbias VDD VSS IBIAS EN VBN VBP VBNA nutrec_bias
 Xpfd VDD VSS D CK EN UP UPB DN DNB nutrec_pfd
-Xcp VDD VSS UP UPB DN DNB EN VBN VBP VCTRL VFILT nutrec_cp
+Xcp VDD VSS UP UPB DN DNB EN VBN VBP VBNA VCTRL VFILT nutrec_cp
 Xlf VDD VCTRL VFILT nutrec_lf
 Xvco VDD VSS VCTRL VBN EN CK CKB nutrec_vco
 Xsamp VDD VSS D CK RQ nutrec_samp
@@ -22,6 +22,8 @@ Xsamp VDD VSS D CK RQ nutrec_samp
 CWvbn VBN VSS 10f
 * about 65 um from the bias to the pump
 CWvbp VBP VSS 10f
+* about 65 um from the bias to the preset
+CWvbna VBNA VSS 10f
 * about 130 um from the pump along the filter to the VCO
 CWvctrl VCTRL VSS 20f
 * 50 um from the pump to the filter

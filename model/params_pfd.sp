@@ -5,6 +5,7 @@ params_pfd: pfd reset overlap with D and CK rising together, written by model/pa
 .include %{root}/cells/nutrec_pfd.spice
 .include %{root}/cells/nutrec_cp.spice
 .include %{root}/cells/nutrec_cpamp.spice
+.include %{root}/cells/nutrec_preset.spice
 .include %{root}/cells/nutrec_lf.spice
 
 .param edge = 0.2n
@@ -16,7 +17,7 @@ params_pfd: pfd reset overlap with D and CK rising together, written by model/pa
 * supply ramp from zero, so no operating point of the flip-flops is needed
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Ibias vdd ibias pwl(0 0 10n 5u)
-Xbias vdd 0 ibias en vbn vbp nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
 Ven ensrc 0 pwl(0 0 30n 0 {30n + edge} {vdd})
 Ren ensrc en 1k
 CWen en 0 22.5f
@@ -43,7 +44,7 @@ CWup up 0 5f
 CWupb upb 0 5f
 CWdn dn 0 5f
 CWdnb dnb 0 5f
-Xcp vdd 0 up upb dn dnb en vbn vbp vctrl vfilt nutrec_cp
+Xcp vdd 0 up upb dn dnb en vbn vbp vbna vctrl vfilt nutrec_cp
 Xlf vdd vctrl vfilt nutrec_lf
 CWvctrl vctrl 0 20f
 CWvfilt vfilt 0 7.5f
