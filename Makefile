@@ -5,10 +5,10 @@ CORNER ?= tt_1v20_27C
 JOBS ?= $(shell nproc)
 
 STIMULI := $(BUILD)/stimulus/cem_16m.inc $(BUILD)/stimulus/cem_8m.inc $(BUILD)/stimulus/cem_20m.inc \
-	$(BUILD)/stimulus/cem_16m_idle.inc
+	$(BUILD)/stimulus/cem_16m_idle.inc $(BUILD)/stimulus/cem_6m4.inc
 LOCKDET := $(BUILD)/rtl/nutrec_lockdet.vvp
 
-.PHONY: all tables stimulus rtl test check signoff cdr16 blocks rails idle clean
+.PHONY: all tables stimulus rtl test check signoff cdr16 blocks rails idle rates supply clean
 
 all: tables stimulus rtl layout
 
@@ -32,9 +32,12 @@ $(BUILD)/stimulus/cem_8m.inc: tools/cem.py
 $(BUILD)/stimulus/cem_20m.inc: tools/cem.py
 	$(PYTHON) tools/cem.py --rate 20e6 --symbols 500 --out $@
 
-# 128 symbols to lock, 320 of idle line (20 us), then the second lock
+$(BUILD)/stimulus/cem_6m4.inc: tools/cem.py
+	$(PYTHON) tools/cem.py --rate 6.4e6 --symbols 440 --out $@
+
+# 128 symbols to lock, 320 of idle line (20 us), 50 us of EN low, then the second lock and its window
 $(BUILD)/stimulus/cem_16m_idle.inc: tools/cem.py
-	$(PYTHON) tools/cem.py --rate 16e6 --symbols 700 --idle-from 128 --idle-symbols 320 --out $@
+	$(PYTHON) tools/cem.py --rate 16e6 --symbols 1540 --idle-from 128 --idle-symbols 320 --out $@
 
 rtl: $(LOCKDET)
 
@@ -101,6 +104,22 @@ idle: all
 	@$(SIGNOFF) sim benches/runs.toml cdr16_idle --corner $(CORNER) --samples 0 \
 	    --out $(BUILD)/runs/cdr16_idle.$(CORNER) > $(BUILD)/runs/cdr16_idle.$(CORNER).log; \
 	    head -n 1 $(BUILD)/runs/cdr16_idle.$(CORNER).log
+
+# 6.4 and 20 Mbit/s at the slow and fast corners, four runs at once
+rates: all
+	@mkdir -p $(BUILD)/runs
+	@for bench in cdr6m4 cdr20; do for corner in ss_1v08_m40C ff_1v32_105C; do \
+	    $(SIGNOFF) sim benches/runs.toml $$bench --corner $$corner --samples 0 \
+	        --out $(BUILD)/runs/$$bench.$$corner > $(BUILD)/runs/$$bench.$$corner.log 2>&1 & \
+	done; done; wait; head -q -n 1 $(BUILD)/runs/cdr6m4.*.log $(BUILD)/runs/cdr20.*.log
+
+# VDD stepped by +60 and -60 mV after lock at 16 Mbit/s, at the typical and slow corners, four runs at once
+supply: all
+	@mkdir -p $(BUILD)/runs
+	@for bench in cdr16_step_up cdr16_step_down; do for corner in tt_1v20_27C ss_1v08_m40C; do \
+	    $(SIGNOFF) sim benches/runs.toml $$bench --corner $$corner --samples 0 \
+	        --out $(BUILD)/runs/$$bench.$$corner > $(BUILD)/runs/$$bench.$$corner.log 2>&1 & \
+	done; done; wait; head -q -n 1 $(BUILD)/runs/cdr16_step_*.log
 
 # VCO layout, with its rhigh taken from the kit's PCell
 KLAYOUT_TECH = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout

@@ -17,6 +17,11 @@ WINDOW_SYMBOLS = 127
 SETTLE_SYMBOLS = 32
 LEAST_EDGES = 4
 
+# supply step: the reference is taken over the symbols just before it, and the receiver has recovered once the
+# sampling point stays within the band of that reference
+REFERENCE_SYMBOLS = 20
+RECOVERY_BAND_UI = 0.01
+
 
 def symbols(time, din, level, rate):
     """Boundary times (rising edges) and the bit of each whole symbol (falling edge past mid-symbol is a 1)."""
@@ -105,12 +110,59 @@ def sample_position(falls, boundaries, k, end):
     return (inside[0] - start) / (stop - start) if len(inside) else None
 
 
+def step_figures(columns, rate, vdd, step_at):
+    """Largest excursions of the RCLK period and of the sampling point after a supply step at step_at, against
+    their means over the symbols before it, and the time the sampling point takes to stay within the band."""
+    time = columns["time"]
+    level = vdd / 2
+    unit = 1 / rate
+    boundaries, _ = symbols(time, columns["din"], level, rate)
+    rises = crossings(time, columns["rclk"], level, rising=True)
+    falls = crossings(time, columns["rclk"], level, rising=False)
+
+    before = np.flatnonzero(boundaries[:-1] < step_at)[-REFERENCE_SYMBOLS:]
+    after = np.flatnonzero((boundaries[:-1] >= step_at) & (boundaries[1:] <= time[-1]))
+    if len(before) < REFERENCE_SYMBOLS or len(after) < REFERENCE_SYMBOLS:
+        raise MeasurementError(f"the step at {step_at * 1e6:.3f} us needs {REFERENCE_SYMBOLS} whole symbols "
+                               "on each side of it")
+
+    def positions(indices):
+        found = [sample_position(falls, boundaries, k, time[-1]) for k in indices]
+        if any(position is None for position in found):
+            raise MeasurementError("RCLK does not fall in every symbol around the step")
+        return np.array(found)
+
+    reference_position = float(np.mean(positions(before)))
+    reference_rises = rises[(rises >= boundaries[before[0]]) & (rises < step_at)]
+    if len(reference_rises) < REFERENCE_SYMBOLS // 2:
+        raise MeasurementError("RCLK does not run before the step")
+    reference_period = float(np.mean(np.diff(reference_rises)))
+    periods = np.diff(rises[rises >= reference_rises[-1]])
+
+    moved = np.abs(positions(after) - reference_position)
+    outside = np.flatnonzero(moved > RECOVERY_BAND_UI)
+    figures = {
+        "step_period_pct": float(np.max(np.abs(periods - reference_period))) / unit * 100,
+        "step_sample_ui": float(np.max(moved)),
+        "step_reference_ui": reference_position,
+    }
+    if not len(outside):
+        figures["step_recovery_us"] = 0.0
+    elif outside[-1] + 1 < len(after):
+        figures["step_recovery_us"] = (boundaries[after[outside[-1] + 1]] - step_at) * 1e6
+    else:
+        raise MeasurementError("the sampling point has not come back within "
+                               f"{RECOVERY_BAND_UI} UI by the end of the run")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--rate", type=float, required=True, help="bit rate in bit/s")
     parser.add_argument("--data", help="wrdata file (default: cdr.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--enable-rise", type=int, default=1, help="rising edge of EN that starts the lock time")
+    parser.add_argument("--step-at", type=float, help="time in seconds of a supply step to measure the receiver across")
     arguments = parser.parse_args(argv)
     data = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cdr.txt")
     vdd = arguments.vdd or float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -119,7 +171,10 @@ def main(argv=None):
             raise MeasurementError("no supply voltage given (--vdd or SIGNOFF_VDD)")
         if arguments.enable_rise < 1:
             raise MeasurementError("--enable-rise counts from 1")
-        figures = measure(load(data, COLUMNS), arguments.rate, vdd, arguments.enable_rise)
+        columns = load(data, COLUMNS)
+        figures = measure(columns, arguments.rate, vdd, arguments.enable_rise)
+        if arguments.step_at is not None:
+            figures.update(step_figures(columns, arguments.rate, vdd, arguments.step_at))
     except MeasurementError as error:
         print(f"cdr_measure: {error}", file=sys.stderr)
         return 1

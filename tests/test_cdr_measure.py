@@ -150,6 +150,66 @@ class Timing(unittest.TestCase):
         self.assertAlmostEqual(result["power_uw"], 30.0, places=6)
 
 
+class SupplyStep(unittest.TestCase):
+    """A phase kick of the given size at the step, decaying by exp(-n / 10) symbols; the kick is first crossed
+    by the band 0.01 UI after 10 ln(|kick| / 0.01) symbols."""
+
+    def kicked(self, kicks):
+        receiver = Receiver(symbols=400)
+        receiver.rclk_rises = receiver.rclk_rises.copy()
+        receiver.rclk_falls = receiver.rclk_falls.copy()
+        for index, kick in kicks:
+            n = np.arange(len(receiver.boundaries) - index)
+            shift = kick * receiver.unit * np.exp(-n / 10)
+            receiver.rclk_rises[index:] += shift
+            receiver.rclk_falls[index:] += shift
+        return receiver
+
+    def step(self, receiver, index):
+        step_at = receiver.boundaries[index] - 0.3 * receiver.unit
+        return step_at, cdr_measure.step_figures(receiver.columns(), receiver.rate, receiver.vdd, step_at)
+
+    def test_late_kick(self):
+        receiver = self.kicked([(300, 0.05)])
+        step_at, result = self.step(receiver, 300)
+        self.assertAlmostEqual(result["step_sample_ui"], 0.05, places=3)
+        self.assertAlmostEqual(result["step_period_pct"], 5.0, places=1)
+        self.assertAlmostEqual(result["step_reference_ui"], 0.5, places=3)
+        self.assertAlmostEqual(result["step_recovery_us"], (receiver.boundaries[317] - step_at) * 1e6, places=4)
+
+    def test_early_kick_is_as_large(self):
+        receiver = self.kicked([(300, -0.05)])
+        _, result = self.step(receiver, 300)
+        self.assertAlmostEqual(result["step_sample_ui"], 0.05, places=3)
+        self.assertAlmostEqual(result["step_period_pct"], 5.0, places=1)
+
+    def test_larger_kick_second(self):
+        receiver = self.kicked([(300, 0.02), (330, -0.08)])
+        _, result = self.step(receiver, 300)
+        self.assertAlmostEqual(result["step_sample_ui"], 0.08 - 0.02 * np.exp(-3), places=3)
+
+    def test_larger_kick_first(self):
+        receiver = self.kicked([(300, -0.08), (330, 0.02)])
+        _, result = self.step(receiver, 300)
+        self.assertAlmostEqual(result["step_sample_ui"], 0.08, places=3)
+
+    def test_no_kick_recovers_at_once(self):
+        receiver = Receiver(symbols=400)
+        _, result = self.step(receiver, 300)
+        self.assertEqual(result["step_recovery_us"], 0.0)
+        self.assertAlmostEqual(result["step_period_pct"], 0.0, places=3)
+
+    def test_step_too_near_the_end_fails(self):
+        receiver = Receiver(symbols=400)
+        with self.assertRaises(MeasurementError):
+            self.step(receiver, 390)
+
+    def test_no_recovery_by_the_end_fails(self):
+        receiver = self.kicked([(380, 0.5)])
+        with self.assertRaises(MeasurementError):
+            self.step(receiver, 370)
+
+
 class Failures(unittest.TestCase):
     def test_clock_that_never_toggles_fails(self):
         receiver = Receiver()
