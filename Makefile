@@ -145,7 +145,7 @@ mismatch: all
 # block benches at the crossings of the supply, temperature and passive ranges, outside CI,
 # two at a time, longest first; each log gives the figures, the rows judged and, last, the
 # cells run as schematics
-CROSSING_BENCHES := vco_tune vco_run cmp_ramp cp_range cp_amp pfd samp bias
+CROSSING_BENCHES := vco_tune loop_pm vco_run cmp_ramp cp_range cp_amp pfd samp bias
 CROSSINGS := ss_1v32_m40C ss_1v08_105C ff_1v08_105C ss_1v08_m40C_bcs ff_1v32_105C_wcs
 
 .PHONY: crossings
