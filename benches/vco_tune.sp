@@ -1,15 +1,25 @@
 vco_tune: relaxation VCO frequency across the control range
 
-* Every step is a power-up with VCTRL set relative to VDD. EN stays low for
-* 300 ns while VBN settles behind the pump's gate load. In the last step
-* (VCTRL at VDD) EN follows the supply from t = 0 instead, which is the
-* start-up case of the loop filter.
+* The drawn VCO's own configuration lists the VCO alone, so the fixture is read
+* here. Where the receiver's configuration supplies these cells, signoff keeps
+* its own copies and ngspice ignores the second definition.
+.include $ROOT/cells/nutrec_bias.spice
+.include $ROOT/cells/nutrec_cp.spice
+.include $ROOT/cells/nutrec_cpamp.spice
+.include $ROOT/cells/nutrec_preset.spice
+.include $ROOT/cells/nutrec_lf.spice
+
+* Every step is a power-up with VCTRL set relative to VDD. EN rises at 100 ns
+* and the period is taken from 300 ns on, because VBN is gated by EN and the
+* VCO runs two short periods while it recovers. In the last step (VCTRL at
+* VDD) EN follows the supply from t = 0 instead, which is the start-up case of
+* the loop filter.
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vlevel level 0 {vdd}
 Rlevel level 0 1meg
 Ibias vdd ibias pwl(0 0 50n 5u)
 Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
-Ven ensrc 0 pwl(0 0 300n 0 300.2n {vdd})
+Ven ensrc 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren ensrc en 1k
 
 * filter side of VCTRL: 10 kOhm from the bench source, C2 to VDD
@@ -90,7 +100,7 @@ let count = count + 1
 let vc = grid[0, count - 1]
 let period = vector(count) * 0
 
-* one period from the first rising edge after EN; each period found bounds
+* one period from the first rising edge after 300 ns; each period found bounds
 * the next run length. The last step runs for 1 us before its period is
 * taken, so it shows the VCO still toggling.
 let estimate = 320e-9 * (supply - 0.3) + 25e-9
@@ -236,6 +246,14 @@ while k < count
 end
 let upmid = iup[middle]
 let dnmid = idn[middle]
+let k = 0
+while k < count
+  let vk = vc[k]
+  let uk = iup[k] * 1e6
+  let dk = idn[k] * 1e6
+  echo "pump vctrl $&vk up_ua $&uk dn_ua $&dk"
+  let k = k + 1
+end
 let pumplow = middle
 let going = 1
 while going
