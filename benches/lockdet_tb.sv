@@ -5,9 +5,10 @@ module lockdet_tb;
   localparam real UI_16M = 62_500.0;
   localparam real UI_8M = 125_000.0;
   localparam int QUIET = 32;
-  // Relock after the idle line starts with VCTRL far below its range and is
-  // the slowest, at about 400 symbols in the model.
-  localparam int LOCK_LIMIT = 600;
+  // Relock after the idle line starts with VCTRL at the floor clamp and is the
+  // slowest, at 215 symbols in the model with the typical parameters; the limit
+  // gives it half as much again.
+  localparam int LOCK_LIMIT = 325;
   localparam int SETTLED = 64;
 
   logic din = 1'b0;
@@ -40,8 +41,10 @@ module lockdet_tb;
   // own count of quiet symbols at the detector's inputs
   int quiet = 0;
 
+  // RCLK falls as EN falls when the VCO halts high, and the detector, cleared by EN, does not
+  // count that edge
   always @(negedge rclk) begin
-    if (up || dn) quiet = 0;
+    if (up || dn || !en) quiet = 0;
     else quiet++;
 
     // the detector's registers settle within the same time step
@@ -87,14 +90,13 @@ module lockdet_tb;
 
   // symbols until the flag takes a level, or the limit
   task automatic send_until(input logic level, input int limit, input real ui, input string check);
-    for (int i = 0; i < limit; i++) begin
-      if (lock === level) return;
-      send(1, ui);
-    end
+    int count;
+    for (count = 0; count < limit && lock !== level; count++) send(1, ui);
     if (lock !== level) fail(check);
+    else $display("%s: flag %0d after %0d symbols", stage, level, count);
   endtask
 
-  // about 89 us when the flag works, 275 us with every wait to its limit
+  // about 77 us when the flag works, 171 us with every wait to its limit
   initial begin
     #1_000_000_000;
     $fatal(1, "lockdet_tb: still running at %0t ps", $time);

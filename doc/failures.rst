@@ -304,3 +304,33 @@ Lock run stopped short of its own flag
    LOCK, 0.5 V, and the measurement, which reads LOCK at VDD / 2 (0.54 V at ss), found
    no flag. cdr16 never showed it, because it runs on after the stop. benches/cdr16_lock.sp
    now runs 20 ns past the stop, so LOCK is at the rail when the run ends.
+
+First periods after EN in vco_tune
+   vco_tune took its period from the first rising edge after EN. With the bias gated
+   by EN, VBN is at VSS until EN rises and recovers over about 100 ns, and the VCO
+   runs two periods of about 17 ns meanwhile (tt), so every step read 52 MHz and the
+   bench stopped with 'the VCO does not work at VCTRL = 0.7 V' in both the receiver's
+   and the drawn VCO's configuration. EN now rises at 100 ns and the period is taken
+   from 300 ns.
+
+Quiet count across an enable cycle
+   lockdet_tb counted the RCLK edge that falls with EN when the VCO halts with CK
+   high. The detector is cleared by EN and does not count it, so with the fast
+   corner's model parameters the bench expected the flag one symbol early in its
+   enable-cycle stage. The bench no longer counts an edge while EN is low.
+
+Model pump current held between events
+   The first model of the pump whose current follows VDD - VCTRL took each current at
+   the last event and held it. A DN pulse moves VCTRL by about Icp R within tau_p, so
+   the current was a third low within the first period of a long pulse and VCTRL
+   strayed 26 mV from the circuit's path within 0.12 us (tt). The current is now affine
+   in VCTRL between events, with the slope of its table row, and the filter is solved
+   exactly with it.
+
+Model relock after an idle line
+   The model had no floor clamp, so VCTRL ran to -0.41 V during 20 us of idle line and
+   the lock detector's bench allowed 600 symbols to relock. With the floor clamp VCTRL
+   stops at 0.38 V (tt) and relock takes 215 symbols, which the fixed 2 uA pump needs
+   to carry the filter's 31 pF back over 0.6 V. The transistor figure of 42.7 symbols
+   (make idle) comes from a run with 2 us of EN low after the idle line, where the
+   preset sets the start, so it does not compare with the bench's relock with EN high.

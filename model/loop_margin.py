@@ -8,7 +8,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-RATES = {"8m": 8e6, "16m": 16e6}
+# the VCO's two measured points, and the rates at which the margin is given
+POINTS = {"8m": 8e6, "16m": 16e6}
+RATES = {"6m4": 6.4e6, "8m": 8e6, "10m": 10e6, "12m": 12e6, "16m": 16e6, "20m": 20e6}
 
 # figure, attribute, scale to SI
 PARAMETERS = [
@@ -22,8 +24,12 @@ PARAMETERS = [
     ("load_pf", "load", 1e-12),
 ]
 
-# measured at each rate's own VCTRL
-PER_RATE = ("t0", "td", "icp_up", "icp_dn")
+# measured at each point's own VCTRL
+PER_POINT = ("t0", "td", "icp_up", "icp_dn")
+CURRENTS = ("icp_up", "icp_dn")
+
+# a row of the pump table, in rising VCTRL
+PUMP_ROW = re.compile(r"^pump_(\d+)_(vctrl_v|up_ua|dn_ua)$")
 
 
 def rate_figure(figure, key):
@@ -31,6 +37,7 @@ def rate_figure(figure, key):
     stem, unit = {"t0_ns_per_v": ("t0", "ns_per_v"), "td_ns": ("td", "ns"),
                   "icp_up_ua": ("icp_up", "ua"), "icp_dn_ua": ("icp_dn", "ua")}[figure]
     return f"{stem}_{key}_{unit}"
+
 
 GRID_POINTS = 4000
 
@@ -107,6 +114,21 @@ class Loop:
         return math.degrees(math.atan(omega * self.r * self.c1) - math.atan(omega * self.tau_p))
 
 
+@dataclass
+class PumpLaw:
+    """Pump currents against x = VDD - VCTRL, through measured points and held beyond the outer ones.
+    x is first held between the ceiling clamp (shallow) and the floor clamp (deep)."""
+    depth: np.ndarray
+    up: np.ndarray
+    dn: np.ndarray
+    shallow: float = -math.inf
+    deep: float = math.inf
+
+    def current(self, direction, depth):
+        depth = min(max(depth, self.shallow), self.deep)
+        return float(np.interp(depth, self.depth, getattr(self, direction)))
+
+
 def unity_crossing(gain, top):
     """Lowest frequency in rad/s, below top, where the gain falls through 1."""
     omega = np.geomspace(top * 1e-7, top, GRID_POINTS)
@@ -126,42 +148,62 @@ def unity_crossing(gain, top):
     return math.sqrt(low * high)
 
 
-def loops(values):
-    """One loop for each pump current: a small phase error turns on only one of them."""
-    return [Loop(values["t0"], values["td"], values[current], values["r"], values["c1"],
-                 values["c2"] + values["load"]) for current in ("icp_up", "icp_dn")]
+def nearer_point(rate):
+    """The measured point whose period lies nearer the rate's."""
+    return min(POINTS, key=lambda key: abs(1 / rate - 1 / POINTS[key]))
 
 
-def at_rate(values, rate):
-    """The values with those measured at this rate's own VCTRL in place of the common ones."""
-    keys = [key for key, each in RATES.items() if each == rate]
-    own = values.get(keys[0], {}) if keys else {}
-    return {**values, **own}
+def depth_at(values, rate):
+    """VDD - VCTRL at which the VCO runs at the rate, on the line of the nearer point."""
+    point = values[nearer_point(rate)]
+    return (1 / rate - 2 * point["td"]) / point["t0"]
+
+
+def loops(values, rate):
+    """One loop for each pump current, at the rate's own VCTRL: a small phase error turns on only one of them."""
+    point = values[nearer_point(rate)]
+    depth = depth_at(values, rate)
+    return [Loop(point["t0"], point["td"], values["pump"].current(direction, depth), values["r"], values["c1"],
+                 values["c2"] + values["load"]) for direction in ("up", "dn")]
 
 
 def worst_margin(values, rate):
     period = 1 / rate
-    return min(((loop.margin(period), loop) for loop in loops(at_rate(values, rate))), key=lambda item: item[0])
+    return min(((loop.margin(period), loop) for loop in loops(values, rate)), key=lambda item: item[0])
+
+
+def lowest(margins):
+    """The lowest margin and its rate's key; the first of equal ones."""
+    key = min(margins, key=lambda each: margins[each])
+    return margins[key], key
 
 
 def margin_report(values):
-    lines = []
+    lines, margins = [], {}
     for key, rate in RATES.items():
         period = 1 / rate
         margin, loop = worst_margin(values, rate)
+        margins[key] = margin
         crossover = loop.crossover(period)
         lines += [
             f"pm_{key}_deg = {margin:.2f}",
             f"pm_{key}_icp_ua = {loop.icp * 1e6:.4f}",
+            f"depth_{key}_v = {depth_at(values, rate):.4f}",
             f"kvco_{key}_mhz_per_v = {rate ** 2 * loop.t0 / 1e6:.4f}",
             f"crossover_{key}_mhz = {crossover / (2 * math.pi) / 1e6:.4f}",
             f"crossover_{key}_rad_per_symbol = {crossover * period:.4f}",
             f"integral_gain_{key} = {loop.t0 * loop.icp * loop.a:.5f}",
             f"proportional_gain_{key} = {loop.t0 * loop.icp / 2 * loop.b_prime(period):.5f}",
             f"rho_{key} = {loop.rho(period):.5f}",
-            f"pm_ct_{key}_deg = {min(each.continuous_margin(period) for each in loops(at_rate(values, rate))):.2f}",
+            f"pm_ct_{key}_deg = {min(each.continuous_margin(period) for each in loops(values, rate)):.2f}",
         ]
-    loop = loops(at_rate(values, RATES["16m"]))[0]
+    margin, key = lowest(margins)
+    lines += [f"pm_min_deg = {margin:.2f}", f"pm_min_rate_mbps = {RATES[key] / 1e6:g}"]
+    slow, fast = depth_at(values, min(RATES.values())), depth_at(values, max(RATES.values()))
+    for direction in ("up", "dn"):
+        change = values["pump"].current(direction, slow) - values["pump"].current(direction, fast)
+        lines.append(f"pump_{direction}_slope_ua_per_v = {change / (slow - fast) * 1e6:.4f}")
+    loop = loops(values, RATES["16m"])[0]
     lines += [
         f"tau_p_ns = {loop.tau_p * 1e9:.2f}",
         f"r_c1_us = {loop.r * loop.c1 * 1e6:.3f}",
@@ -291,16 +333,63 @@ def parameter(text, figure, scale):
     return value * scale
 
 
+def pump_table(given):
+    """VCTRL and the up and down currents of the pump table (pump_K_vctrl_v, pump_K_up_ua, pump_K_dn_ua for
+    K = 1, 2, ...) in V and A, or None when it holds no row. The rows must be complete and in rising VCTRL.
+    A current may fall to zero or below beyond a clamp, as an up source does at VDD."""
+    rows = {}
+    for name, text in given.items():
+        match = PUMP_ROW.match(name)
+        if match:
+            rows.setdefault(int(match.group(1)), {})[match.group(2)] = number(text, name)
+    if not rows:
+        return None
+    if sorted(rows) != list(range(1, len(rows) + 1)):
+        raise MarginError(f"the pump table's rows are not numbered 1 to {len(rows)}")
+    for row, fields in sorted(rows.items()):
+        for field in ("vctrl_v", "up_ua", "dn_ua"):
+            if field not in fields:
+                raise MarginError(f"pump_{row}_{field} is missing")
+    vctrl = np.array([rows[row]["vctrl_v"] for row in sorted(rows)])
+    if len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0):
+        raise MarginError("the pump table needs two or more rows in rising VCTRL")
+    up = np.array([rows[row]["up_ua"] for row in sorted(rows)]) * 1e-6
+    down = np.array([rows[row]["dn_ua"] for row in sorted(rows)]) * 1e-6
+    return vctrl, up, down
+
+
+def pump_law(given, values):
+    """The pump law from the table and its clamps, or else from each point's currents at its own depth."""
+    table = pump_table(given)
+    if table is not None:
+        supply = number(given.get("vdd_v"), "vdd_v")
+        ceiling = number(given.get("ceiling_v"), "ceiling_v")
+        floor = number(given.get("floor_v"), "floor_v")
+        if not 0 < floor < ceiling <= supply:
+            raise MarginError(f"the clamps must lie in 0 < floor_v < ceiling_v <= vdd_v: {floor}, {ceiling}, {supply}")
+        vctrl, up, down = table
+        return PumpLaw(supply - vctrl[::-1], up[::-1], down[::-1], supply - ceiling, supply - floor)
+    depth = {key: (1 / rate - 2 * values[key]["td"]) / values[key]["t0"] for key, rate in POINTS.items()}
+    keys = sorted(POINTS, key=lambda key: depth[key])
+    return PumpLaw(np.array([depth[key] for key in keys]),
+                   np.array([values[key]["icp_up"] for key in keys]),
+                   np.array([values[key]["icp_dn"] for key in keys]))
+
+
 def values_from(given):
-    """Loop values in SI units from figures by name. A rate's own T0, td and pump currents
-    (t0_16m_ns_per_v and so on) take the place of the common ones, which may then be left out."""
-    values = {key: {} for key in RATES}
+    """Loop values in SI units from figures by name. A point's own T0, td and pump currents
+    (t0_16m_ns_per_v and so on) take the place of the common ones, which may then be left out.
+    A pump table, with vdd_v, ceiling_v and floor_v, takes the place of the pump currents."""
+    values = {key: {} for key in POINTS}
+    table = any(PUMP_ROW.match(name) for name in given)
     for figure, attribute, scale in PARAMETERS:
         text = given.get(figure)
         if text is None and figure == "load_pf":
             text = "0"
-        if attribute in PER_RATE:
-            for key in RATES:
+        if attribute in PER_POINT:
+            if table and attribute in CURRENTS:
+                continue
+            for key in POINTS:
                 own = rate_figure(figure, key)
                 if given.get(own) is not None:
                     values[key][attribute] = parameter(given[own], own, scale)
@@ -312,6 +401,7 @@ def values_from(given):
         if text is None:
             raise MarginError(f"{figure} is missing")
         values[attribute] = parameter(text, figure, scale)
+    values["pump"] = pump_law(given, values)
     return values
 
 
@@ -322,14 +412,18 @@ def collect(arguments):
         if text is None:
             continue
         given[figure] = text
-        if attribute in PER_RATE:
-            for key in RATES:
+        if attribute in PER_POINT:
+            for key in POINTS:
                 given.pop(rate_figure(figure, key), None)
+        if attribute in CURRENTS:
+            # a current given here replaces the pump table for both directions
+            for name in [name for name in given if PUMP_ROW.match(name)]:
+                given.pop(name)
     return values_from(given)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase margin of the per-symbol loop at 8 and 16 Mbit/s.")
+    parser = argparse.ArgumentParser(description="Phase margin of the per-symbol loop from 6.4 to 20 Mbit/s.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     margin = commands.add_parser("margin", help="margins from T0, td, the pump currents and the filter")

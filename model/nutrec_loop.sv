@@ -16,15 +16,29 @@ module nutrec_loop (
   real vdd, vpreset;
   real x_16m, t0_16m, td_16m;
   real x_8m, t0_8m, td_8m;
-  real icp_up_16m, icp_dn_16m, icp_up_8m, icp_dn_8m;
   real r, c1, c2;
   real pfd_reset;
 
-  // filter state: VCTRL, the R-C1 junction and the time they hold for
-  real vctrl, vfilt, t_state;
+  // pump table in rising VCTRL, the clamps' levels and the leakage
+  real table_v[$], table_up[$], table_dn[$];
+  real ceiling, floor_level;
+  real shunt, idle_16m;
 
-  // pump currents, set at each event from VCTRL
-  real icp_up, icp_dn;
+  // filter state at t_state: VCTRL, the R-C1 junction and the clamp that holds VCTRL
+  real vctrl, vfilt, t_state;
+  int clamp;
+
+  // pump and leakage currents at the VCTRL of the last event (v_event), and their slopes against VCTRL
+  real v_event, icp_up, icp_dn, leak;
+  real slope_up, slope_dn;
+
+  // Pieces of the interval since t_state, each starting where a clamp takes or lets go of VCTRL.
+  // Only the last piece can still end, and it is split when a later time is asked for.
+  localparam int PIECES = 8;
+  localparam int FREE = 0, FLOOR = -1, CEILING = 1;
+  real piece_t[PIECES], piece_v[PIECES], piece_f[PIECES];
+  int piece_clamp[PIECES];
+  int pieces;
 
   // present ramp: its start, and the crossing and clock edge it leads to
   real t_ramp, t_cross, t_edge;
@@ -37,15 +51,25 @@ module nutrec_loop (
   string names[$];
   real values[$];
 
-  function automatic real field(input string name, input real scale, input bit zero_allowed);
+  function automatic bit found(input string name);
     for (int i = 0; i < names.size(); i++)
-      if (names[i] == name) begin
-        if (values[i] < 0.0 || (values[i] == 0.0 && !zero_allowed))
-          $fatal(1, "nutrec_loop: %s = %g is out of range", name, values[i]);
-        return values[i] * scale;
-      end
+      if (names[i] == name) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic real signed_field(input string name, input real scale);
+    for (int i = 0; i < names.size(); i++)
+      if (names[i] == name) return values[i] * scale;
     $fatal(1, "nutrec_loop: %s is missing from the parameter file", name);
     return 0.0;
+  endfunction
+
+  function automatic real field(input string name, input real scale, input bit zero_allowed);
+    real value;
+    value = signed_field(name, scale);
+    if (value < 0.0 || (value == 0.0 && !zero_allowed))
+      $fatal(1, "nutrec_loop: %s = %g is out of range", name, value / scale);
+    return value;
   endfunction
 
   initial begin
@@ -79,22 +103,74 @@ module nutrec_loop (
     x_8m = vdd - field("vctrl_8m_v", 1.0, 0);
     t0_8m = field("t0_8m_ns_per_v", 1e-9, 0);
     td_8m = field("td_8m_ns", 1e-9, 1);
-    icp_up_16m = field("icp_up_16m_ua", 1e-6, 0);
-    icp_dn_16m = field("icp_dn_16m_ua", 1e-6, 0);
-    icp_up_8m = field("icp_up_8m_ua", 1e-6, 0);
-    icp_dn_8m = field("icp_dn_8m_ua", 1e-6, 0);
     r = field("r_kohm", 1e3, 0);
     c1 = field("c1_pf", 1e-12, 0);
     c2 = field("c2_pf", 1e-12, 0);
     pfd_reset = field("pfd_reset_ns", 1e-9, 0);
     if (x_8m <= x_16m) $fatal(1, "nutrec_loop: VCTRL at 8 MHz must lie below VCTRL at 16 MHz");
 
+    for (int k = 1; found($sformatf("pump_%0d_vctrl_v", k)); k++) begin
+      table_v.push_back(field($sformatf("pump_%0d_vctrl_v", k), 1.0, 0));
+      table_up.push_back(signed_field($sformatf("pump_%0d_up_ua", k), 1e-6));
+      table_dn.push_back(signed_field($sformatf("pump_%0d_dn_ua", k), 1e-6));
+      if (k > 1 && table_v[k-1] <= table_v[k-2])
+        $fatal(1, "nutrec_loop: the pump table's VCTRL must rise (row %0d)", k);
+    end
+    if (table_v.size() < 2) $fatal(1, "nutrec_loop: the pump table needs two or more rows (pump_K_vctrl_v)");
+    ceiling = field("ceiling_v", 1.0, 0);
+    floor_level = field("floor_v", 1.0, 0);
+    if (!(floor_level < ceiling && ceiling <= vdd))
+      $fatal(1, "nutrec_loop: the clamps must lie in floor_v < ceiling_v <= vdd_v");
+    shunt = signed_field("shunt_ns", 1e-9);
+    idle_16m = signed_field("idle_16m_na", 1e-9);
+
     vctrl = vpreset;
     vfilt = vpreset;
+    clamp = FREE;
     t_state = 0.0;
-    pump_currents();
+    restart();
     ready = 1'b1;
   end
+
+  // pump and leakage
+
+  // table row k-1 to k holds v; the first or last pair beyond the table
+  function automatic int row(input real v);
+    int k;
+    for (k = 1; k < table_v.size() - 1 && table_v[k] < v; k++);
+    return k;
+  endfunction
+
+  // Each current is taken at the last event's VCTRL with the slope of its table row there, and
+  // held beyond the table's ends. Between events it is then affine in VCTRL, which the filter
+  // solves exactly, so a long pulse still follows the law.
+  task automatic pump_currents();
+    int k;
+    v_event = vctrl;
+    k = row(vctrl);
+    if (vctrl <= table_v[0] || vctrl >= table_v[$]) begin
+      icp_up = vctrl <= table_v[0] ? table_up[0] : table_up[$];
+      icp_dn = vctrl <= table_v[0] ? table_dn[0] : table_dn[$];
+      slope_up = 0.0;
+      slope_dn = 0.0;
+    end else begin
+      slope_up = (table_up[k] - table_up[k-1]) / (table_v[k] - table_v[k-1]);
+      slope_dn = (table_dn[k] - table_dn[k-1]) / (table_v[k] - table_v[k-1]);
+      icp_up = table_up[k-1] + slope_up * (vctrl - table_v[k-1]);
+      icp_dn = table_dn[k-1] + slope_dn * (vctrl - table_v[k-1]);
+    end
+    leak = idle_16m - shunt * (vctrl - (vdd - x_16m));
+  endtask
+
+  // into VCTRL
+  function automatic real current_at(input real v);
+    return (up ? icp_up + slope_up * (v - v_event) : 0.0) - (dn ? icp_dn + slope_dn * (v - v_event) : 0.0)
+           + leak - shunt * (v - v_event);
+  endfunction
+
+  function automatic real conductance();
+    return (up ? slope_up : 0.0) - (dn ? slope_dn : 0.0) - shunt;
+  endfunction
 
   // filter
 
@@ -102,7 +178,6 @@ module nutrec_loop (
     return $realtime * PS;
   endfunction
 
-  // between the two points on a line through them, held beyond them
   function automatic real between(input real at_16m, input real at_8m, input real x);
     real s;
     s = (x - x_16m) / (x_8m - x_16m);
@@ -110,43 +185,230 @@ module nutrec_loop (
     return at_16m + s * (at_8m - at_16m);
   endfunction
 
-  task automatic pump_currents();
-    icp_up = between(icp_up_16m, icp_up_8m, vdd - vctrl);
-    icp_dn = between(icp_dn_16m, icp_dn_8m, vdd - vctrl);
-  endtask
-
-  function automatic real pump_current();
-    return (up ? icp_up : 0.0) - (dn ? icp_dn : 0.0);
+  // Free: d/dt [VCTRL, VFILT] = A [VCTRL, VFILT] + [i(0) / C2, 0] with
+  //   A = [(g - 1/R) / C2, 1 / (R C2); 1 / (R C1), -1 / (R C1)],
+  // g the current's slope against VCTRL. A has two real rates, a fast one near -1/tau_p and a
+  // slow one near g / (C1 + C2), which is zero for a fixed current. Each is taken with its
+  // projector (A - mu I) / (lambda - mu), mu being the other rate.
+  function automatic real a_vv();
+    return (conductance() - 1.0 / r) / c2;
   endfunction
 
-  // The pump current is constant between events, so the charge grows linearly and the voltage
-  // across R relaxes towards i tau_p / C2 with tau_p = R C1 C2 / (C1 + C2).
-  function automatic real across_at(input real t);
-    real tau_p, settled;
-    tau_p = r * c1 * c2 / (c1 + c2);
-    settled = pump_current() * tau_p / c2;
-    return settled + (vctrl - vfilt - settled) * $exp(-(t - t_state) / tau_p);
+  function automatic real fast_rate();
+    real trace, det;
+    trace = a_vv() - 1.0 / (r * c1);
+    det = -conductance() / (r * c1 * c2);
+    return trace < 0.0 ? (trace - $sqrt(trace * trace - 4.0 * det)) / 2.0
+                       : (trace + $sqrt(trace * trace - 4.0 * det)) / 2.0;
+  endfunction
+
+  // from the product of the rates, so that a small rate keeps its precision
+  function automatic real slow_rate();
+    return -conductance() / (r * c1 * c2) / fast_rate();
+  endfunction
+
+  // (exp(rate t) - 1) / rate, which is t for a rate of zero
+  function automatic real ramp(input real rate, input real t);
+    if (rate * t < 1e-6 && rate * t > -1e-6) return t * (1.0 + rate * t / 2.0);
+    return ($exp(rate * t) - 1.0) / rate;
+  endfunction
+
+  // component `junction' of the state's part along one rate: its weight at the piece's start and
+  // the weight of the drive
+  function automatic real start_part(input int k, input bit fast, input bit junction);
+    real rate, other;
+    rate = fast ? fast_rate() : slow_rate();
+    other = fast ? slow_rate() : fast_rate();
+    if (junction) return (piece_v[k] / (r * c1) + (-1.0 / (r * c1) - other) * piece_f[k]) / (rate - other);
+    return ((a_vv() - other) * piece_v[k] + piece_f[k] / (r * c2)) / (rate - other);
+  endfunction
+
+  function automatic real drive_part(input bit fast, input bit junction);
+    real rate, other, drive;
+    rate = fast ? fast_rate() : slow_rate();
+    other = fast ? slow_rate() : fast_rate();
+    drive = current_at(0.0) / c2;
+    if (junction) return drive / (r * c1) / (rate - other);
+    return (a_vv() - other) * drive / (rate - other);
+  endfunction
+
+  function automatic real free_state(input int k, input real t, input bit junction);
+    real dt;
+    dt = t - piece_t[k];
+    return start_part(k, 1'b1, junction) * $exp(fast_rate() * dt) + drive_part(1'b1, junction) * ramp(fast_rate(), dt)
+         + start_part(k, 1'b0, junction) * $exp(slow_rate() * dt) + drive_part(1'b0, junction) * ramp(slow_rate(), dt);
+  endfunction
+
+  function automatic real free_vctrl(input int k, input real t);
+    return free_state(k, t, 1'b0);
+  endfunction
+
+  // C2 dVCTRL/dt
+  function automatic real free_slope(input int k, input real t);
+    real v;
+    v = free_vctrl(k, t);
+    return current_at(v) - (v - free_state(k, t, 1'b1)) / r;
+  endfunction
+
+  // dVCTRL/dt is the sum of two exponentials, so it changes sign at most once: the time after the
+  // piece's start at which it does, or a negative time
+  function automatic real turning(input int k);
+    real fast, slow, weight_fast, weight_slow, ratio;
+    fast = fast_rate();
+    slow = slow_rate();
+    weight_fast = start_part(k, 1'b1, 1'b0) * fast + drive_part(1'b1, 1'b0);
+    weight_slow = start_part(k, 1'b0, 1'b0) * slow + drive_part(1'b0, 1'b0);
+    if (weight_fast == 0.0) return -1.0;
+    ratio = -weight_slow / weight_fast;
+    if (ratio <= 0.0) return -1.0;
+    return $ln(ratio) / (fast - slow);
+  endfunction
+
+  // Held: VCTRL stays at the level and the R-C1 junction settles to it; the clamp takes
+  // whatever the pump and R bring to VCTRL.
+  function automatic real level(input int side);
+    return side == FLOOR ? floor_level : ceiling;
+  endfunction
+
+  function automatic real held_junction(input int k, input real t);
+    return level(piece_clamp[k]) + (piece_f[k] - level(piece_clamp[k])) * $exp(-(t - piece_t[k]) / (r * c1));
+  endfunction
+
+  function automatic real vctrl_in(input int k, input real t);
+    return piece_clamp[k] == FREE ? free_vctrl(k, t) : level(piece_clamp[k]);
+  endfunction
+
+  function automatic real junction_in(input int k, input real t);
+    return piece_clamp[k] == FREE ? free_state(k, t, 1'b1) : held_junction(k, t);
+  endfunction
+
+  // first time in [start, stop] at which a free VCTRL, monotonic there, reaches a clamp's level
+  function automatic real reaches(input int k, input real start, input real stop, input int side);
+    real low, high, middle;
+    low = start;
+    high = stop;
+    for (int i = 0; i < 200 && high - low > 1e-16; i++) begin
+      middle = (low + high) / 2.0;
+      if (side * (free_vctrl(k, middle) - level(side)) >= 0.0) high = middle;
+      else low = middle;
+    end
+    return high;
+  endfunction
+
+  // Whether the last piece ends by stop; if so, when (end_t) and the clamp of the next piece (end_clamp).
+  real end_t;
+  int end_clamp;
+
+  // a free VCTRL that starts at or beyond a level, heading out, is taken at once
+  function automatic bit taken(input int k, input int side);
+    return side * (piece_v[k] - level(side)) >= 0.0 && side * free_slope(k, piece_t[k]) > 0.0;
+  endfunction
+
+  // a free VCTRL, monotonic from start to stop, that passes a level
+  function automatic bit passes(input int k, input real start, input real stop, input int side);
+    return side * (free_vctrl(k, start) - level(side)) < 0.0 && side * (free_vctrl(k, stop) - level(side)) >= 0.0;
+  endfunction
+
+  function automatic bit span_end(input int k, input real start, input real stop);
+    if (passes(k, start, stop, FLOOR)) begin
+      end_clamp = FLOOR;
+      end_t = reaches(k, start, stop, FLOOR);
+      return 1'b1;
+    end
+    if (passes(k, start, stop, CEILING)) begin
+      end_clamp = CEILING;
+      end_t = reaches(k, start, stop, CEILING);
+      return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  function automatic bit piece_end(input int k, input real stop);
+    real start, turn, pull, ratio, held;
+    start = piece_t[k];
+    if (piece_clamp[k] != FREE) begin
+      // a clamp lets go once the current it takes would change sign
+      end_clamp = FREE;
+      held = current_at(level(piece_clamp[k]));
+      pull = piece_f[k] - level(piece_clamp[k]);
+      end_t = start;
+      if (piece_clamp[k] * (held + pull / r) < 0.0) return 1'b1;
+      if (piece_clamp[k] * held >= 0.0) return 1'b0;
+      ratio = pull / (-held * r);
+      end_t = start + r * c1 * $ln(ratio);
+      return end_t <= stop;
+    end
+
+    end_t = start;
+    end_clamp = FLOOR;
+    if (taken(k, FLOOR)) return 1'b1;
+    end_clamp = CEILING;
+    if (taken(k, CEILING)) return 1'b1;
+    if (stop <= start) return 1'b0;
+
+    // a free VCTRL turns at most once in a piece, so it is split there into monotonic spans
+    turn = turning(k);
+    turn = turn > 0.0 ? start + turn : stop;
+    if (turn < stop) begin
+      if (span_end(k, start, turn)) return 1'b1;
+      return span_end(k, turn, stop);
+    end
+    return span_end(k, start, stop);
+  endfunction
+
+  // the piece that holds t, split at every clamp change up to t
+  function automatic int piece_at(input real t);
+    int k;
+    k = pieces - 1;
+    while (piece_t[k] > t && k > 0) k--;
+    if (k < pieces - 1) return k;
+    while (piece_end(k, t)) begin
+      if (pieces == PIECES) $fatal(1, "nutrec_loop: VCTRL changes clamp more than %0d times between events", PIECES);
+      piece_t[pieces] = end_t;
+      piece_v[pieces] = end_clamp == FREE ? level(piece_clamp[k]) : level(end_clamp);
+      piece_f[pieces] = junction_in(k, end_t);
+      piece_clamp[pieces] = end_clamp;
+      k = pieces;
+      pieces++;
+    end
+    return k;
   endfunction
 
   function automatic real vctrl_at(input real t);
-    real charge;
-    charge = c2 * (vctrl - vdd) + c1 * (vfilt - vdd) + pump_current() * (t - t_state);
-    return vdd + (charge + c1 * across_at(t)) / (c1 + c2);
+    int k;
+    k = piece_at(t);
+    return vctrl_in(k, t);
   endfunction
+
+  task automatic restart();
+    pump_currents();
+    piece_t[0] = t_state;
+    piece_v[0] = vctrl;
+    piece_f[0] = vfilt;
+    piece_clamp[0] = clamp;
+    pieces = 1;
+  endtask
+
+  // The preset holds both nodes from an event with EN low to the next event, so the interval that
+  // ends as EN rises is still held.
+  bit presetting = 1'b1;
 
   // call before the pump current changes
   task automatic advance();
-    real across;
-    if (!en) begin
+    int k;
+    if (presetting || !en) begin
       vctrl = vpreset;
       vfilt = vpreset;
+      clamp = FREE;
     end else if (now() > t_state) begin
-      across = across_at(now());
-      vctrl = vctrl_at(now());
-      vfilt = vctrl - across;
+      k = piece_at(now());
+      vctrl = vctrl_in(k, now());
+      vfilt = junction_in(k, now());
+      clamp = piece_clamp[k];
     end
+    presetting = !en;
     t_state = now();
-    pump_currents();
+    restart();
   endtask
 
   // VCO

@@ -36,18 +36,34 @@ REACH = 0.5
 
 PFD_EVENTS = 3
 
+# pump sweep: VCTRL on a 20 mV grid that ends at VDD exactly, from near the floor clamp's lowest level
+SWEEP_STEP = 0.02
+SWEEP_FROM = 0.15
+PUMP_SWEEPS = ["pump_idle.txt", "pump_up.txt", "pump_dn.txt"]
+
+# the pump is compliant where both currents lie within 10% of a straight line through the middle half
+# of the planned window, 0.45 V to VDD - 0.12 V
+WINDOW_FLOOR = 0.45
+WINDOW_TOP_BELOW_VDD = 0.12
+COMPLIANCE = 0.1
+
 ADMITTANCES = ["filter_alone.txt", "held_mid_16m.txt", "held_cross_16m.txt", "held_mid_8m.txt", "held_cross_8m.txt"]
 
+# with the pump table (pump_K_vctrl_v, pump_K_up_ua, pump_K_dn_ua), what params.txt holds
 NAMES = [
     "vdd_v",
     "vctrl_16m_v", "vctrl_8m_v",
     "t0_16m_ns_per_v", "td_16m_ns",
     "t0_8m_ns_per_v", "td_8m_ns",
-    "icp_up_16m_ua", "icp_dn_16m_ua", "icp_up_8m_ua", "icp_dn_8m_ua",
+    "ceiling_v", "floor_v",
     "r_kohm", "c1_pf", "c2_pf",
+    "shunt_ns", "idle_16m_na",
     "vpreset_v",
     "pfd_reset_ns",
 ]
+
+# leakage may take either sign
+SIGNED = ("shunt_ns", "idle_16m_na")
 
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 # a singular matrix or a failed gmin step that a later step recovers from is no failure
@@ -155,6 +171,101 @@ def vco_figures(time, clock, vdd):
     return figures
 
 
+# pump
+
+def sweep_plan(vdd):
+    """Start, stop and step of the dc sweep, so that the grid ends at VDD."""
+    count = math.floor((vdd - SWEEP_FROM) / SWEEP_STEP + 1e-9)
+    return vdd - count * SWEEP_STEP, vdd + SWEEP_STEP / 4, SWEEP_STEP
+
+
+def read_sweeps(folder):
+    """VCTRL and the current into its source with neither request, with UP held and with DN held."""
+    vctrl, currents = None, []
+    for name in PUMP_SWEEPS:
+        level, (current,) = read_waveform(Path(folder) / name, 1)
+        if vctrl is not None and not np.allclose(level, vctrl, rtol=0, atol=1e-9):
+            raise ParamsError(f"{name} is not on the grid of {PUMP_SWEEPS[0]}")
+        vctrl = level
+        currents.append(current)
+    return vctrl, currents
+
+
+def balance(vctrl, net, start, rising):
+    """VCTRL where the net current into a free VCTRL falls to zero, searched from start towards VDD
+    (rising) or VSS; None when it never does within the sweep."""
+    order = np.arange(start, len(vctrl)) if rising else np.arange(start, -1, -1)
+    sign = 1 if rising else -1
+    for previous, index in zip(order, order[1:]):
+        if sign * net[index] <= 0:
+            low, high = net[previous], net[index]
+            return float(vctrl[previous] + (vctrl[index] - vctrl[previous]) * low / (low - high))
+    return None
+
+
+def straight_line(vctrl, current, inside):
+    slope, offset = np.polyfit(vctrl[inside], current[inside], 1)
+    return offset + slope * vctrl
+
+
+def compliant_run(vctrl, up, down, vdd, middle):
+    """Lowest and highest VCTRL of the run of grid points around middle where both currents lie within
+    COMPLIANCE of their straight lines."""
+    low, high = WINDOW_FLOOR, vdd - WINDOW_TOP_BELOW_VDD
+    quarter = (high - low) / 4
+    inside = np.abs(vctrl - (low + high) / 2) <= quarter + 1e-9
+    if np.count_nonzero(inside) < 2:
+        raise ParamsError("fewer than two sweep points in the middle of the pump's window")
+    good = np.ones(len(vctrl), dtype=bool)
+    for current in (up, down):
+        line = straight_line(vctrl, current, inside)
+        good &= (line > 0) & (np.abs(current / np.where(line > 0, line, 1) - 1) <= COMPLIANCE)
+    if not good[middle]:
+        raise ParamsError(f"the pump is not within {COMPLIANCE:.0%} of its law at {vctrl[middle]:.3f} V")
+    first = middle
+    while first > 0 and good[first - 1]:
+        first -= 1
+    last = middle
+    while last < len(vctrl) - 1 and good[last + 1]:
+        last += 1
+    return float(vctrl[first]), float(vctrl[last])
+
+
+def pump_figures(vctrl, idle, up_held, down_held, vdd, points):
+    """The pump's currents against VCTRL, its clamps, its compliance and the idle current at each
+    point of points ({key: VCTRL}).
+
+    UP and DN add to the idle current, which holds the clamps and the leakage, so each request's own
+    current is its difference from the idle one. With a request held, a free VCTRL settles where the
+    net current is zero: that is the level of the clamp that the request drives it into, or VDD for a
+    pump with no ceiling clamp, whose up current falls to zero there.
+    """
+    up, down = up_held - idle, idle - down_held
+    start = int(np.argmin(np.abs(vctrl - points["16m"])))
+    if not (up_held[start] > 0 and down_held[start] < 0):
+        raise ParamsError(f"the pump does not drive VCTRL both ways at {vctrl[start]:.3f} V")
+    ceiling = balance(vctrl, up_held, start, rising=True)
+    ceiling = float(vctrl[-1]) if ceiling is None else ceiling
+    floor = balance(vctrl, down_held, start, rising=False)
+    if floor is None:
+        raise ParamsError(f"with DN held VCTRL falls below {vctrl[0]:.3f} V: no floor clamp")
+    low, high = compliant_run(vctrl, up, down, vdd, start)
+
+    # table from the grid point below the floor to the one above the ceiling
+    first = max(int(np.searchsorted(vctrl, floor)) - 1, 0)
+    last = min(int(np.searchsorted(vctrl, ceiling - 1e-9)), len(vctrl) - 1)
+    figures = {"ceiling_v": ceiling, "floor_v": floor, "pump_low_v": low, "pump_high_v": high}
+    for key, level in points.items():
+        figures[f"icp_up_{key}_ua"] = float(np.interp(level, vctrl, up)) * 1e6
+        figures[f"icp_dn_{key}_ua"] = float(np.interp(level, vctrl, down)) * 1e6
+        figures[f"idle_{key}_na"] = float(np.interp(level, vctrl, idle)) * 1e9
+    for number, index in enumerate(range(first, last + 1), 1):
+        figures[f"pump_{number}_vctrl_v"] = float(vctrl[index])
+        figures[f"pump_{number}_up_ua"] = float(up[index]) * 1e6
+        figures[f"pump_{number}_dn_ua"] = float(down[index]) * 1e6
+    return figures
+
+
 # pfd
 
 def reset_overlaps(time, up, down, vdd):
@@ -255,11 +366,17 @@ def measure(folder, header, netlist, vdd):
     print_figures(vco)
     report.update(vco)
 
-    # pump, filter and preset at the two points
-    text = simulate("load", folder, outputs=ADMITTANCES, header=header, netlist=netlist, latch=latch_node(netlist),
-                    vdd=f"{vdd:.6g}", level_16m=f"{vco['vctrl_16m_v']:.5f}", level_8m=f"{vco['vctrl_8m_v']:.5f}")
+    # pump sweep, then the filter and preset at the two points
+    start, stop, step = sweep_plan(vdd)
+    text = simulate("load", folder, outputs=ADMITTANCES + PUMP_SWEEPS, header=header, netlist=netlist,
+                    latch=latch_node(netlist), vdd=f"{vdd:.6g}", level_16m=f"{vco['vctrl_16m_v']:.5f}",
+                    level_8m=f"{vco['vctrl_8m_v']:.5f}", sweep_start=f"{start:.6g}", sweep_stop=f"{stop:.6g}",
+                    sweep_step=f"{step:.6g}")
     load = figures_in(text)
     load.update(figures_in("\n".join(loop_margin.filter_report(folder))))
+    vctrl, (idle, up_held, down_held) = read_sweeps(folder)
+    load.update(pump_figures(vctrl, idle, up_held, down_held, vdd,
+                             {key: vco[f"vctrl_{key}_v"] for key in RATES}))
     print_figures(load)
     report.update(load)
 
@@ -280,13 +397,27 @@ def check(report):
         raise ParamsError("missing: " + ", ".join(missing))
     for name in NAMES:
         value = report[name]
-        if not math.isfinite(value) or value <= 0:
-            raise ParamsError(f"{name} = {value} is not a positive number")
+        if not math.isfinite(value) or (value <= 0 and name not in SIGNED):
+            raise ParamsError(f"{name} = {value} is not a {'finite' if name in SIGNED else 'positive'} number")
+    try:
+        table = loop_margin.pump_table(report)
+    except loop_margin.MarginError as error:
+        raise ParamsError(str(error)) from None
+    if table is None:
+        raise ParamsError("missing: the pump table (pump_1_vctrl_v and on)")
+
+
+def kept(report):
+    """The names that params.txt holds, in order: NAMES and then the pump table."""
+    table = sorted((name for name in report if loop_margin.PUMP_ROW.match(name)),
+                   key=lambda name: int(loop_margin.PUMP_ROW.match(name).group(1)))
+    return NAMES + table
 
 
 def print_figures(figures):
     """A run's own figures; those of params.txt are printed once, at the end."""
-    lines = format_figures({name: value for name, value in figures.items() if name not in NAMES})
+    lines = format_figures({name: value for name, value in figures.items()
+                            if name not in NAMES and not loop_margin.PUMP_ROW.match(name)})
     print("\n".join(lines), flush=True)
 
 
@@ -310,7 +441,7 @@ def run():
     """Measures the loop's parameters at the corner and writes params.txt; returns them."""
     folder, header, netlist, vdd = corner_inputs()
     report = measure(folder, header, netlist, vdd)
-    lines = format_figures({name: report[name] for name in NAMES})
+    lines = format_figures({name: report[name] for name in kept(report)})
     (Path(folder) / "params.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
     return report

@@ -1,4 +1,4 @@
-params_load: pump currents, admittance and preset at VCTRL with the extracted VCO, written by model/params.py
+params_load: pump sweep, admittance and preset at VCTRL with the extracted VCO, written by model/params.py
 
 .include %{header}
 .include %{netlist}
@@ -66,15 +66,28 @@ let supply = %{vdd}
 let preset = 0
 let preset_filt = 0
 let hold = 0
-let idle = vector(2)
-let iup = vector(2)
-let idn = vector(2)
 let levels = vector(2)
 let levels[0] = %{level_16m}
 let levels[1] = %{level_8m}
 
-* at each level: the pump's currents, then the VCO held with ramp A half-way
-* down and with ramp A at VCTRL and the latch turned to phase B
+* pump sweep with the VCO held at the start of ramp A: the current into VCTRL
+* with neither request, with UP held and with DN held, clamps and leakage included
+alter Vrampa dc = $&supply
+alter Vphase dc = $&supply
+dc Vctrlset %{sweep_start} %{sweep_stop} %{sweep_step}
+wrdata pump_idle.txt i(vctrlset)
+alter Vupin dc = $&supply
+dc Vctrlset %{sweep_start} %{sweep_stop} %{sweep_step}
+wrdata pump_up.txt i(vctrlset)
+alter Vupin dc = 0
+alter Vdnin dc = $&supply
+dc Vctrlset %{sweep_start} %{sweep_stop} %{sweep_step}
+wrdata pump_dn.txt i(vctrlset)
+alter Vdnin dc = 0
+setplot const
+
+* at each level the VCO held with ramp A half-way down, and with ramp A at
+* VCTRL and the latch turned to phase B
 let k = 0
 while k < 4
   let n = floor(k / 2)
@@ -96,20 +109,6 @@ while k < 4
     quit 1
   end
   let const.hold = max(const.hold, held)
-  if k - 2 * n = 0
-    let const.idle[const.n] = i(vctrlset)
-    setplot const
-    alter Vupin dc = $&supply
-    op
-    let const.iup[const.n] = i(vctrlset)
-    setplot const
-    alter Vupin dc = 0
-    alter Vdnin dc = $&supply
-    op
-    let const.idn[const.n] = i(vctrlset)
-    setplot const
-    alter Vdnin dc = 0
-  end
   ac dec 20 1k 20meg
   let y = 1 / v(vctrl)
   let yr = real(y)
@@ -147,22 +146,9 @@ let const.preset = v(vctrl)
 let const.preset_filt = v(vfilt)
 setplot const
 
-* pump currents against the idle leakage, which the sign makes positive
-let icp_up_16m_ua = (iup[0] - idle[0]) * 1e6
-let icp_dn_16m_ua = (idle[0] - idn[0]) * 1e6
-let icp_up_8m_ua = (iup[1] - idle[1]) * 1e6
-let icp_dn_8m_ua = (idle[1] - idn[1]) * 1e6
-let idle_16m_na = idle[0] * 1e9
-let idle_8m_na = idle[1] * 1e9
 let vpreset_v = preset
 let vpreset_filt_v = preset_filt
 let phase_hold_na = hold * 1e9
-echo "icp_up_16m_ua = $&icp_up_16m_ua"
-echo "icp_dn_16m_ua = $&icp_dn_16m_ua"
-echo "icp_up_8m_ua = $&icp_up_8m_ua"
-echo "icp_dn_8m_ua = $&icp_dn_8m_ua"
-echo "idle_16m_na = $&idle_16m_na"
-echo "idle_8m_na = $&idle_8m_na"
 echo "vpreset_v = $&vpreset_v"
 echo "vpreset_filt_v = $&vpreset_filt_v"
 echo "phase_hold_na = $&phase_hold_na"

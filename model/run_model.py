@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import cdr_measure  # noqa: E402
 import cem  # noqa: E402
+import loop_margin  # noqa: E402
+from loop_margin import Loop, MarginError  # noqa: E402
 from waveform import MeasurementError, crossings  # noqa: E402
 from params import NAMES  # noqa: E402
 
@@ -55,6 +57,12 @@ def read_params(path):
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
+    try:
+        table = loop_margin.pump_table(values)
+    except MarginError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if table is None:
+        raise ModelError(f"{path} lacks the pump table (pump_1_vctrl_v and on)")
     return values
 
 
@@ -238,12 +246,9 @@ def closed_loop_step(loop, period, count):
 
 
 def loop_at(values, rate, pump):
-    """The Loop of model/loop_margin.py at 8 or 16 Mbit/s from a parameter file's values, with one pump current."""
-    from loop_margin import Loop
-    key = "16m" if rate > 12e6 else "8m"
-    return Loop(values[f"t0_{key}_ns_per_v"] * 1e-9, values[f"td_{key}_ns"] * 1e-9,
-                values[f"icp_{pump}_{key}_ua"] * 1e-6, values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12,
-                values["c2_pf"] * 1e-12)
+    """The Loop of model/loop_margin.py at a rate from a parameter file's values, with one pump's current
+    taken from the pump table at that rate's VCTRL."""
+    return loop_margin.loops(loop_margin.values_from(values), rate)[("up", "dn").index(pump)]
 
 
 def phase_step(binary, params, folder, rate, step_ui, settle=600, count=120):
@@ -288,13 +293,12 @@ def between(values, name, x):
 
 def sweep_margin(values, vctrl, rate):
     """Phase margin at a rate, with T0, td and the lower-margin pump current taken at the locked VCTRL."""
-    from loop_margin import Loop, MarginError
     x = values["vdd_v"] - vctrl
+    law = loop_margin.values_from(values)["pump"]
     margins = []
     for pump in ("up", "dn"):
         loop = Loop(between(values, "t0_{}_ns_per_v", x) * 1e-9, between(values, "td_{}_ns", x) * 1e-9,
-                    between(values, "icp_" + pump + "_{}_ua", x) * 1e-6, values["r_kohm"] * 1e3,
-                    values["c1_pf"] * 1e-12, values["c2_pf"] * 1e-12)
+                    law.current(pump, x), values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12, values["c2_pf"] * 1e-12)
         try:
             margins.append(loop.margin(1 / rate))
         except MarginError:

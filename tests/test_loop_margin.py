@@ -12,16 +12,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import loop_margin  # noqa: E402
 import loop_pm  # noqa: E402
 import params  # noqa: E402
+import pump_law  # noqa: E402
 from loop_margin import Loop, MarginError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
-PLAN = {"t0": 250e-9, "td": 3.2e-9, "icp_up": 2e-6, "icp_dn": 2e-6, "r": 80e3, "c1": 30e-12, "c2": 0.85e-12,
-        "load": 0.0}
+PLAN_FIGURES = {"t0_ns_per_v": "250", "td_ns": "3.2", "icp_up_ua": "2", "icp_dn_ua": "2", "r_kohm": "80",
+                "c1_pf": "30", "c2_pf": "0.85"}
 
 
 def plan_loop(**changes):
@@ -136,8 +138,8 @@ class Equation(unittest.TestCase):
         np.testing.assert_allclose(loop.open_loop(z, period), series, rtol=1e-9)
 
     def test_unequal_pump_currents_in_both_orders(self):
-        low = dict(PLAN, icp_up=1.5e-6, icp_dn=2.5e-6)
-        high = dict(PLAN, icp_up=2.5e-6, icp_dn=1.5e-6)
+        low = loop_margin.values_from(dict(PLAN_FIGURES, icp_up_ua="1.5", icp_dn_ua="2.5"))
+        high = loop_margin.values_from(dict(PLAN_FIGURES, icp_up_ua="2.5", icp_dn_ua="1.5"))
         for rate in (8e6, 16e6):
             margins = [plan_loop(icp=current).margin(1 / rate) for current in (1.5e-6, 2.5e-6)]
             self.assertNotAlmostEqual(margins[0], margins[1], places=1)
@@ -275,12 +277,192 @@ class LoopPm(unittest.TestCase):
         self.assertNotIn("pm_", output)
         self.assertIn("params_vco", errors)
 
+    def test_rates_and_lowest_from_a_pump_table(self):
+        report = with_law("ss")
+        status, output, errors = self.run_bench(lambda: report)
+        self.assertEqual(status, 0, errors)
+        printed = figures(output)
+        for key, margin in zip(PLAN_RATES, PLAN_LAW["ss"]):
+            self.assertAlmostEqual(printed[f"pm_{key}_deg"], margin, delta=PLAN_DELTA)
+        self.assertAlmostEqual(printed["pm_min_deg"], 58.6, delta=PLAN_DELTA)
+        self.assertEqual(printed["pm_min_rate_mbps"], 20)
+
     def test_missing_parameter_fails(self):
         report = {name: float(value) for name, value in rate_figures().items()}
         del report["c2_pf"]
         status, output, errors = self.run_bench(lambda: report)
         self.assertEqual(status, 1)
         self.assertIn("c2_pf", errors)
+
+
+# pm_8m and pm_16m of the loop_pm runs of 7b99f6e (Loop phase margin, section Margins)
+PRESENT = {"tt": (62.11, 56.46), "ss": (65.55, 51.83), "ff": (55.36, 60.83)}
+
+# NUTREC architecture, section Loop gain that follows the rate: margins at 6.4, 8, 16 and 20 Mbit/s,
+# at tt, ss and ff, with today's pump, with the pump following VDD - VCTRL, and that with 0.1 pF more on VCTRL
+PLAN_FIXED = {"tt": (51.8, 62.1, 56.5, 47.8), "ss": (59.1, 65.6, 51.9, 43.1), "ff": (42.3, 55.4, 60.8, 53.1)}
+PLAN_LAW = {"tt": (58.8, 63.8, 63.7, 61.1), "ss": (62.9, 65.6, 61.7, 58.6), "ff": (52.3, 60.0, 65.0, 63.1)}
+PLAN_LAW_LOADED = {"tt": (59.8, 63.7, 61.8, 59.0), "ss": (63.1, 64.9, 59.7, 56.5), "ff": (54.5, 60.8, 63.3, 61.1)}
+PLAN_RATES = ("6m4", "8m", "16m", "20m")
+
+# the plan's figures are given to a tenth of a degree, from rounded parameters
+PLAN_DELTA = 0.15
+
+
+def seventh(corner):
+    return pump_law.read(CASES / f"loop_params_7b99f6e_{corner}.txt")
+
+
+def with_law(corner, **changes):
+    """The 7b99f6e parameters at a corner with the pump following VDD - VCTRL, 1.3 uA at 16 Mbit/s at tt."""
+    figures = seventh(corner)
+    figures.update(changes)
+    return pump_law.with_law(figures, pump_law.resistance(seventh("tt"), figures), floor=0.37)
+
+
+def margins(given):
+    values = loop_margin.values_from(given)
+    return {key: loop_margin.worst_margin(values, rate)[0] for key, rate in loop_margin.RATES.items()}
+
+
+class PlanTable(unittest.TestCase):
+    def check(self, given, expected, corner):
+        found = margins(given)
+        for key, margin in zip(PLAN_RATES, expected):
+            self.assertAlmostEqual(found[key], margin, delta=PLAN_DELTA, msg=f"{corner} {key}")
+
+    def test_fixed_current_gives_the_present_rows(self):
+        for corner, (at_8m, at_16m) in PRESENT.items():
+            found = margins(seventh(corner))
+            self.assertAlmostEqual(found["8m"], at_8m, delta=0.02, msg=corner)
+            self.assertAlmostEqual(found["16m"], at_16m, delta=0.02, msg=corner)
+
+    def test_fixed_current_over_the_rates(self):
+        for corner, expected in PLAN_FIXED.items():
+            self.check(seventh(corner), expected, corner)
+
+    def test_current_following_the_depth(self):
+        for corner, expected in PLAN_LAW.items():
+            self.check(with_law(corner), expected, corner)
+
+    def test_current_following_the_depth_with_more_load(self):
+        for corner, expected in PLAN_LAW_LOADED.items():
+            self.check(with_law(corner, load_pf=0.1), expected, corner)
+
+    def test_resistance_at_tt(self):
+        self.assertAlmostEqual(pump_law.resistance(seventh("tt"), seventh("tt")), 160e3, delta=0.5e3)
+        self.assertAlmostEqual(pump_law.resistance(seventh("tt"), seventh("ss")) / 160e3, 87.41 / 80.24, delta=0.005)
+
+    def test_doubled_resistance_is_seen(self):
+        # a factor of 2 in Rg must move the margin well past the tolerance
+        given = with_law("ss")
+        doubled = {name: value / 2 if name.endswith(("_up_ua", "_dn_ua")) else value for name, value in given.items()}
+        self.assertGreater(abs(margins(doubled)["16m"] - margins(given)["16m"]), 10 * PLAN_DELTA)
+
+
+class PumpTable(unittest.TestCase):
+    def law(self, **changes):
+        given = with_law("tt")
+        given.update(changes)
+        return given
+
+    def test_current_follows_the_table(self):
+        values = loop_margin.values_from(self.law())
+        rg = pump_law.resistance(seventh("tt"), seventh("tt"))
+        for depth in (0.15, 0.2083, 0.4):
+            self.assertAlmostEqual(values["pump"].current("up", depth), depth / rg, delta=1e-12)
+            self.assertAlmostEqual(values["pump"].current("dn", depth), depth / rg, delta=1e-12)
+
+    def test_current_is_held_at_the_clamps(self):
+        values = loop_margin.values_from(self.law(ceiling_v=1.2 - 0.3, floor_v=1.2 - 0.35))
+        law = values["pump"]
+        self.assertAlmostEqual(law.current("up", 0.1), law.current("up", 0.3), delta=1e-15)
+        self.assertAlmostEqual(law.current("up", 0.6), law.current("up", 0.35), delta=1e-15)
+        self.assertLess(law.current("up", 0.3), law.current("up", 0.35) * 0.9)
+        # 20 Mbit/s lies above the ceiling, so its current is the one at the ceiling
+        twenty = loop_margin.worst_margin(values, 20e6)[1]
+        self.assertAlmostEqual(twenty.icp, law.current("up", 0.3), delta=1e-15)
+
+    def test_unequal_directions_in_both_orders(self):
+        for up, down in ((1.0, 0.5), (0.5, 1.0)):
+            given = self.law()
+            for name in list(given):
+                if name.endswith("_up_ua"):
+                    given[name] *= up
+                if name.endswith("_dn_ua"):
+                    given[name] *= down
+            values = loop_margin.values_from(given)
+            each = [loop.margin(1 / 16e6) for loop in loop_margin.loops(values, 16e6)]
+            self.assertGreater(abs(each[0] - each[1]), 1)
+            self.assertEqual(loop_margin.worst_margin(values, 16e6)[0], min(each))
+            self.assertAlmostEqual(loop_margin.worst_margin(values, 16e6)[1].icp,
+                                   loop_margin.loops(values, 16e6)[int(np.argmin(each))].icp, delta=1e-15)
+
+    def test_table_replaces_the_point_currents(self):
+        given = self.law(icp_up_16m_ua=9.0)
+        self.assertAlmostEqual(margins(given)["16m"], margins(self.law())["16m"], places=9)
+
+    def test_missing_row_fails(self):
+        given = self.law()
+        del given["pump_5_dn_ua"]
+        with self.assertRaisesRegex(MarginError, "pump_5_dn_ua"):
+            loop_margin.values_from(given)
+        given = self.law()
+        for field in ("vctrl_v", "up_ua", "dn_ua"):
+            del given[f"pump_3_{field}"]
+        with self.assertRaisesRegex(MarginError, "numbered"):
+            loop_margin.values_from(given)
+
+    def test_garbled_row_fails(self):
+        for text in ("1.3x", "nan", ""):
+            with self.assertRaisesRegex(MarginError, "pump_4_up_ua"):
+                loop_margin.values_from(self.law(pump_4_up_ua=text))
+
+    def test_falling_vctrl_fails(self):
+        given = self.law()
+        given["pump_4_vctrl_v"], given["pump_5_vctrl_v"] = given["pump_5_vctrl_v"], given["pump_4_vctrl_v"]
+        with self.assertRaisesRegex(MarginError, "rising"):
+            loop_margin.values_from(given)
+
+    def test_missing_clamp_fails(self):
+        for name in ("ceiling_v", "floor_v", "vdd_v"):
+            given = self.law()
+            del given[name]
+            with self.assertRaisesRegex(MarginError, name):
+                loop_margin.values_from(given)
+
+    def test_crossed_clamps_fail(self):
+        with self.assertRaises(MarginError):
+            loop_margin.values_from(self.law(ceiling_v=0.3, floor_v=0.4))
+
+    def test_command_line_current_replaces_the_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "params.txt")
+            Path(path).write_text("".join(f"{name} = {value}\n" for name, value in self.law().items()))
+            status, output, errors = run(["margin", "--figures", path, "--icp-up-ua", "2", "--icp-dn-ua", "2"])
+        self.assertEqual(status, 0, errors)
+        fixed = {name: value for name, value in seventh("tt").items() if not name.startswith("icp_")}
+        fixed.update(icp_up_ua=2.0, icp_dn_ua=2.0)
+        self.assertAlmostEqual(figures(output)["pm_16m_deg"], margins(fixed)["16m"], delta=0.01)
+        self.assertEqual(figures(output)["pump_up_slope_ua_per_v"], 0)
+
+
+class LowestMargin(unittest.TestCase):
+    def test_lowest_in_both_orders(self):
+        self.assertEqual(loop_margin.lowest({"6m4": 48.0, "20m": 52.0}), (48.0, "6m4"))
+        self.assertEqual(loop_margin.lowest({"6m4": 52.0, "20m": 48.0}), (48.0, "20m"))
+
+    def test_report_gives_the_lowest_and_its_rate(self):
+        for corner, rate in (("ff", 6.4), ("ss", 20)):
+            printed = figures("\n".join(loop_margin.margin_report(loop_margin.values_from(seventh(corner)))))
+            each = {key: printed[f"pm_{key}_deg"] for key in loop_margin.RATES}
+            self.assertEqual(set(each), {"6m4", "8m", "10m", "12m", "16m", "20m"})
+            self.assertEqual(printed["pm_min_deg"], min(each.values()))
+            self.assertEqual(printed["pm_min_rate_mbps"], rate)
+
+    def test_nearer_point(self):
+        self.assertEqual([loop_margin.nearer_point(rate) for rate in (6.4e6, 10e6, 12e6, 20e6)],
+                         ["8m", "8m", "16m", "16m"])
 
 
 def admittance(frequency, r, c1, c2, shunt=0.0):

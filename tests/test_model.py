@@ -9,7 +9,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+import pump_law  # noqa: E402
 import run_model  # noqa: E402
 from run_model import ModelError, cem  # noqa: E402
 from synthetic import Receiver  # noqa: E402
@@ -17,7 +19,44 @@ from waveform import MeasurementError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "model_params_tt.txt"
+LAW = CASES / "model_params_law_tt.txt"
 ENABLE = run_model.ENABLE_PS * 1e-12
+
+
+def steady_pump(values, current_ua):
+    """The pump table's currents all set to one value, and no leakage."""
+    changes = {name: current_ua for name in values if name.startswith("pump_") and name.endswith(("_up_ua", "_dn_ua"))}
+    changes.update(shunt_ns=0.0, idle_16m_na=0.0)
+    return changes
+
+
+def straight_vco(values):
+    """The 8 MHz point moved onto the 16 MHz point's line, so that the period is that line everywhere."""
+    t0, td = values["t0_16m_ns_per_v"], values["td_16m_ns"]
+    return dict(t0_8m_ns_per_v=t0, td_8m_ns=td, vctrl_8m_v=values["vdd_v"] - (125 - 2 * td) / t0)
+
+
+def filter_response(values, start, times, current):
+    """VCTRL at times from VCTRL = VFILT = start, with current(VCTRL) into VCTRL, by fourth-order Runge-Kutta."""
+    r, c1, c2 = values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12, values["c2_pf"] * 1e-12
+
+    def slope(state):
+        vctrl, vfilt = state
+        across = (vctrl - vfilt) / r
+        return np.array([(current(vctrl) - across) / c2, across / c1])
+
+    state, now, step, result = np.array([start, start]), times[0], 0.2e-9, []
+    for time in times:
+        while now < time - 1e-15:
+            h = min(step, time - now)
+            k1 = slope(state)
+            k2 = slope(state + h / 2 * k1)
+            k3 = slope(state + h / 2 * k2)
+            k4 = slope(state + h * k3)
+            state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            now += h
+        result.append(state[0])
+    return np.array(result)
 
 
 class Model:
@@ -33,8 +72,8 @@ class Model:
     def tearDownClass(cls):
         cls.folder.cleanup()
 
-    def params(self, **changes):
-        values = run_model.read_params(TYPICAL)
+    def params(self, base=TYPICAL, **changes):
+        values = run_model.read_params(base)
         values.update(changes)
         path = self.path / f"params_{len(list(self.path.glob('params_*')))}.txt"
         path.write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
@@ -63,9 +102,10 @@ class FreeRunning(Model, unittest.TestCase):
     """A pump of 1 pA leaves VCTRL at the preset, so the VCO runs at T = T0 (VDD - VCTRL) + 2 td."""
 
     def test_period_and_first_edge_at_the_preset(self):
-        params, _ = self.params(icp_up_16m_ua=1e-6, icp_dn_16m_ua=1e-6, icp_up_8m_ua=1e-6, icp_dn_8m_ua=1e-6)
+        values = run_model.read_params(TYPICAL)
+        params, values = self.params(**steady_pump(values, 1e-6), **straight_vco(values))
         trace = self.simulate(params, stop=4e-6)
-        period = 265.37e-9 * (1.2 - 0.8984) + 2 * 3.507e-9
+        period = (values["t0_16m_ns_per_v"] * (1.2 - values["vpreset_v"]) + 2 * values["td_16m_ns"]) * 1e-9
         up, down = rises(trace), falls(trace)
         # ramp B runs first after EN, so CK rises half a period after it
         self.assertAlmostEqual(up[0] - ENABLE, period / 2, delta=2e-12)
@@ -74,9 +114,9 @@ class FreeRunning(Model, unittest.TestCase):
 
     def check_point(self, key):
         # the 8 MHz point gets its own slope and delay, and the period at each point is its own line's
-        changes = dict(t0_8m_ns_per_v=300.0, td_8m_ns=4.0, vctrl_8m_v=1.2 - (125 - 8.0) / 300.0,
-                       icp_up_16m_ua=1e-6, icp_dn_16m_ua=1e-6, icp_up_8m_ua=1e-6, icp_dn_8m_ua=1e-6)
         values = run_model.read_params(TYPICAL)
+        changes = dict(t0_8m_ns_per_v=300.0, td_8m_ns=4.0, vctrl_8m_v=1.2 - (125 - 8.0) / 300.0,
+                       **steady_pump(values, 1e-6))
         values.update(changes)
         vctrl = values[f"vctrl_{key}_v"]
         params, _ = self.params(vpreset_v=vctrl, **changes)
@@ -101,9 +141,9 @@ class Filter(Model, unittest.TestCase):
     """With the line low the first CK edge leaves DN on, so VCTRL follows the filter's step response."""
 
     def test_vctrl_under_a_constant_down_current(self):
-        params, values = self.params()
+        params, values = self.params(**steady_pump(run_model.read_params(TYPICAL), 2.029))
         trace = self.simulate(params, stop=3e-6)
-        current = -values["icp_dn_16m_ua"] * 1e-6
+        current = -2.029e-6
         r, c1, c2 = values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12, values["c2_pf"] * 1e-12
         tau = r * c1 * c2 / (c1 + c2)
         times, vctrl = trace["vctrl"]
@@ -116,6 +156,82 @@ class Filter(Model, unittest.TestCase):
         self.assertTrue(np.allclose(vctrl, expected, atol=2e-6), np.max(np.abs(vctrl - expected)))
         up_times, up_levels = trace["up"]
         self.assertFalse(np.any(up_levels > 0.5))
+
+
+class Pump(Model, unittest.TestCase):
+    """With the line low DN stays on from the first CK edge, and the current follows the pump table."""
+
+    def expected(self, values, times):
+        law = run_model.loop_margin.values_from(values)["pump"]
+        shunt, idle = values["shunt_ns"] * 1e-9, values["idle_16m_na"] * 1e-9
+
+        def current(level):
+            leak = idle - shunt * (level - values["vctrl_16m_v"])
+            return -law.current("dn", values["vdd_v"] - level) + leak
+
+        return filter_response(values, values["vpreset_v"], times, current)
+
+    def test_current_following_the_depth(self):
+        params, values = self.params(LAW)
+        times, vctrl = self.simulate(params, stop=3.5e-6)["vctrl"]
+        expected = self.expected(values, times)
+        free = expected > values["floor_v"] + 0.01
+        self.assertGreater(values["vpreset_v"] - vctrl[free][-1], 0.3)
+        self.assertLess(np.max(np.abs(vctrl - expected)[free]), 5e-4, np.max(np.abs(vctrl - expected)[free]))
+
+    def test_doubled_current_is_seen(self):
+        values = run_model.read_params(LAW)
+        doubled = {name: 2 * value for name, value in values.items() if name.endswith(("_up_ua", "_dn_ua"))}
+        params, _ = self.params(LAW, **doubled)
+        times, vctrl = self.simulate(params, stop=3.5e-6)["vctrl"]
+        self.assertGreater(np.max(np.abs(vctrl - self.expected(values, times))), 0.02)
+
+    def test_leakage(self):
+        # a pump of 1 pA, and a shunt large enough to move VCTRL towards the 16 MHz point
+        values = run_model.read_params(TYPICAL)
+        changes = steady_pump(values, 1e-6)
+        changes.update(shunt_ns=2000.0, idle_16m_na=80.0, vpreset_v=values["vctrl_16m_v"] - 0.2)
+        params, values = self.params(**changes)
+        trace = self.simulate(params, stop=6e-6)
+        times, vctrl = trace["vctrl"]
+        target = values["vctrl_16m_v"] + 80e-9 / 2000e-9
+        # from EN, where the preset lets go of VCTRL and VFILT
+        expected = filter_response(values, values["vpreset_v"], np.concatenate([[ENABLE], times]),
+                                   lambda level: 80e-9 - 2000e-9 * (level - values["vctrl_16m_v"]) - 1e-12)[1:]
+        self.assertGreater(vctrl[-1] - vctrl[0], 0.03)
+        self.assertLess(vctrl[-1], target)
+        self.assertLess(np.max(np.abs(vctrl - expected)), 1e-5)
+
+
+class Clamps(Model, unittest.TestCase):
+    def test_floor_holds_vctrl_on_an_idle_line(self):
+        params, values = self.params()
+        trace = self.simulate(params, stop=24e-6)
+        _, vctrl = trace["vctrl"]
+        floor = values["floor_v"]
+        self.assertGreaterEqual(vctrl.min(), floor - 1e-12)
+        self.assertTrue(np.allclose(vctrl[-20:], floor, rtol=0, atol=1e-12), vctrl[-20:])
+        self.assertGreater(vctrl[0] - floor, 0.4)
+
+    def test_ceiling_holds_vctrl_on_a_fast_line(self):
+        params, values = self.params(LAW)
+        trace = self.simulate(params, bits=cem.prbs7(600), rate=40e6, stop=12e-6)
+        _, vctrl = trace["vctrl"]
+        ceiling = values["ceiling_v"]
+        self.assertLessEqual(vctrl.max(), ceiling + 1e-12)
+        self.assertTrue(np.allclose(vctrl[-20:], ceiling, rtol=0, atol=1e-12), vctrl[-20:])
+
+    def test_floor_lets_go_when_the_line_returns(self):
+        params, values = self.params()
+        bits = cem.prbs7(1000)
+        edges = self.path / "line.txt"
+        idle = [(time, level) for time, level in cem.edges(16e6, bits) if not 3e-6 < time < 23e-6]
+        edges.write_text("".join(f"{round(time * 1e12)} {level}\n" for time, level in idle))
+        trace = run_model.simulate(self.binary, params, edges, self.path / "trace.txt", stop=40e-6)
+        times, vctrl = trace["vctrl"]
+        self.assertTrue(np.any(np.abs(vctrl[times < 23e-6] - values["floor_v"]) < 1e-12))
+        late = times > 38e-6
+        self.assertAlmostEqual(np.mean(vctrl[late]), values["vctrl_16m_v"], delta=0.01)
 
 
 class Detector(Model, unittest.TestCase):
@@ -161,8 +277,41 @@ class Lock(Model, unittest.TestCase):
 class Parameters(Model, unittest.TestCase):
     def test_typical_file_reads(self):
         values = run_model.read_params(TYPICAL)
-        self.assertEqual(values["c1_pf"], 30.10)
-        self.assertEqual(len(values), len(run_model.NAMES))
+        self.assertEqual(values["c1_pf"], 30.1021)
+        rows = [name for name in values if name.startswith("pump_")]
+        self.assertEqual(len(values), len(run_model.NAMES) + len(rows))
+        self.assertEqual(len(rows) % 3, 0)
+        self.assertGreater(len(rows), 3 * 10)
+
+    def test_law_cases_follow_their_generator(self):
+        typical = pump_law.read(TYPICAL)
+        for corner in pump_law.CORNERS:
+            figures = pump_law.read(CASES / f"model_params_{corner}.txt")
+            rg = pump_law.resistance(typical, figures)
+            self.assertEqual((CASES / f"model_params_law_{corner}.txt").read_text(),
+                             pump_law.text(corner, pump_law.with_law(figures, rg), rg), corner)
+
+    def test_missing_pump_row_fails(self):
+        params, values = self.params()
+        text = params.read_text().replace("pump_3_dn_ua", "pump_3_dx_ua")
+        params.write_text(text)
+        with self.assertRaises(ModelError):
+            run_model.read_params(params)
+        with self.assertRaises(ModelError):
+            self.simulate(params, stop=3e-6)
+
+    def test_falling_pump_table_fails(self):
+        values = run_model.read_params(TYPICAL)
+        params, _ = self.params(pump_4_vctrl_v=values["pump_2_vctrl_v"])
+        with self.assertRaises(ModelError):
+            run_model.read_params(params)
+        with self.assertRaises(ModelError):
+            self.simulate(params, stop=3e-6)
+
+    def test_crossed_clamps_fail(self):
+        params, _ = self.params(ceiling_v=0.3)
+        with self.assertRaises(ModelError):
+            self.simulate(params, stop=3e-6)
 
     def test_missing_name_fails(self):
         with self.assertRaises(ModelError):
@@ -294,28 +443,36 @@ if __name__ == "__main__":
 class Sweep(unittest.TestCase):
     def setUp(self):
         self.values = run_model.read_params(TYPICAL)
-        self.values.update(t0_8m_ns_per_v=300.0, icp_up_8m_ua=1.0)
+        self.t0 = self.values["t0_16m_ns_per_v"]
+        self.values.update(t0_8m_ns_per_v=300.0)
         self.x16 = 1.2 - self.values["vctrl_16m_v"]
         self.x8 = 1.2 - self.values["vctrl_8m_v"]
 
     def test_between_the_points(self):
         middle = (self.x16 + self.x8) / 2
-        self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", self.x16), 265.37, places=9)
+        self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", self.x16), self.t0, places=9)
         self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", self.x8), 300.0, places=9)
-        self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", middle), (265.37 + 300) / 2, places=9)
+        self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", middle), (self.t0 + 300) / 2,
+                               places=9)
 
     def test_held_beyond_the_points(self):
-        self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", 0.0), 265.37, places=9)
+        self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", 0.0), self.t0, places=9)
         self.assertAlmostEqual(run_model.between(self.values, "t0_{}_ns_per_v", 1.0), 300.0, places=9)
 
     def test_margin_takes_the_lower_pump_current(self):
-        # at the 8 MHz point the up current is 1 uA and the down current 2.028 uA
+        # the up current halved, in both orders
         from loop_margin import Loop
-        margins = [Loop(300e-9, 3.507e-9, current, 80.24e3, 30.10e-12, 0.823e-12).margin(1 / 8e6)
-                   for current in (1e-6, 2.028e-6)]
-        self.assertNotAlmostEqual(margins[0], margins[1], places=1)
-        result = run_model.sweep_margin(self.values, self.values["vctrl_8m_v"], 8e6)
-        self.assertAlmostEqual(result, min(margins), places=6)
+        for halved in ("up", "dn"):
+            values = dict(self.values)
+            for name in values:
+                if name.startswith("pump_") and name.endswith(f"_{halved}_ua"):
+                    values[name] /= 2
+            law = run_model.loop_margin.values_from(values)["pump"]
+            margins = [Loop(300e-9, values["td_8m_ns"] * 1e-9, law.current(pump, self.x8), values["r_kohm"] * 1e3,
+                            values["c1_pf"] * 1e-12, values["c2_pf"] * 1e-12).margin(1 / 8e6) for pump in ("up", "dn")]
+            self.assertNotAlmostEqual(margins[0], margins[1], places=1)
+            result = run_model.sweep_margin(values, values["vctrl_8m_v"], 8e6)
+            self.assertAlmostEqual(result, min(margins), places=6)
 
 
 class Step(unittest.TestCase):

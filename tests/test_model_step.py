@@ -106,6 +106,45 @@ class PhaseStep(unittest.TestCase):
     def test_fast_16_megabit(self):
         self.check("ff", 16e6, STEP_UI)
 
+    # the pump following VDD - VCTRL, so the gain grows with the period; beyond the two points the VCO
+    # runs on the nearer point's line, as in the margin analysis
+    def test_law_typical_16_megabit_late(self):
+        self.check("law_tt", 16e6, STEP_UI)
+
+    def test_law_typical_16_megabit_early(self):
+        self.check("law_tt", 16e6, -STEP_UI)
+
+    def test_law_typical_8_megabit(self):
+        self.check("law_tt", 8e6, STEP_UI)
+
+    def test_law_typical_20_megabit(self):
+        self.check("law_tt", 20e6, STEP_UI)
+
+    def test_law_typical_6_4_megabit(self):
+        self.check("law_tt", 6.4e6, STEP_UI)
+
+    def test_law_slow_16_megabit(self):
+        self.check("law_ss", 16e6, STEP_UI)
+
+    def test_law_slow_8_megabit(self):
+        self.check("law_ss", 8e6, STEP_UI)
+
+    def test_law_fast_16_megabit(self):
+        self.check("law_ff", 16e6, STEP_UI)
+
+    def test_law_fast_8_megabit(self):
+        self.check("law_ff", 8e6, STEP_UI)
+
+    def test_law_gain_is_the_rate_s_own(self):
+        # the gain taken at the other point's VCTRL must be told from the rate's own
+        params = CASES / "model_params_law_tt.txt"
+        values = run_model.read_params(params)
+        model = run_model.phase_step(self.binary, params, self.folder.name, 16e6, STEP_UI)
+        other = run_model.loop_at(values, 16e6, "dn")
+        other.icp = run_model.loop_at(values, 8e6, "dn").icp
+        loop = run_model.closed_loop_step(other, 1 / 16e6, len(model))
+        self.assertGreater(np.max(np.abs(model - loop)), RESPONSE_SHARE)
+
     def test_halved_pump_current_is_seen(self):
         # the comparison must tell a loop with the pump halved from the one it models
         params = CASES / "model_params_tt.txt"

@@ -202,7 +202,17 @@ class Inputs(unittest.TestCase):
 
     def test_missing_figure_fails(self):
         report = {name: 1.0 for name in params.NAMES}
+        with self.assertRaisesRegex(ParamsError, "pump table"):
+            params.check(report)
+        report.update(pump_1_vctrl_v=0.4, pump_1_up_ua=2, pump_1_dn_ua=2,
+                      pump_2_vctrl_v=1.1, pump_2_up_ua=2, pump_2_dn_ua=2)
         params.check(report)
+        report["idle_16m_na"] = -0.7
+        params.check(report)
+        del report["pump_2_up_ua"]
+        with self.assertRaisesRegex(ParamsError, "pump_2_up_ua"):
+            params.check(report)
+        report["pump_2_up_ua"] = 2.0
         del report["pfd_reset_ns"]
         with self.assertRaisesRegex(ParamsError, "pfd_reset_ns"):
             params.check(report)
@@ -218,6 +228,117 @@ class Inputs(unittest.TestCase):
         with mock.patch.dict(os.environ, {}, clear=True), contextlib.redirect_stderr(errors):
             self.assertEqual(params.main([]), 1)
         self.assertIn("SIGNOFF_NETLIST", errors.getvalue())
+
+
+# clamps that pull linearly once past their level, so that a balance between grid points is exact
+CLAMP_SLOPE = 100e-6
+RG = 160e3
+
+
+def law_pump(vctrl, vdd=1.2, ceiling=1.10, floor=0.40, leak=-1e-9):
+    """Net currents into VCTRL of a pump following (VDD - VCTRL) / Rg with both clamps."""
+    idle = CLAMP_SLOPE * (np.maximum(floor - vctrl, 0) - np.maximum(vctrl - ceiling, 0)) + leak
+    current = (vdd - vctrl) / RG
+    return idle, idle + current, idle - current
+
+
+def fixed_pump(vctrl, vdd=1.2, floor=0.40, leak=-1e-9, up=2e-6, down=2.1e-6):
+    """A fixed pump with no ceiling clamp, whose up source runs out of headroom in the last 50 mV."""
+    idle = CLAMP_SLOPE * np.maximum(floor - vctrl, 0) + leak
+    source = up * np.minimum(1, (vdd - vctrl) / 0.05)
+    return idle, idle + source, idle - down
+
+
+class Pump(unittest.TestCase):
+    def grid(self, vdd=1.2):
+        start, stop, step = params.sweep_plan(vdd)
+        return np.arange(start, stop, step)
+
+    def test_grid_ends_at_the_supply(self):
+        for vdd in (1.08, 1.2, 1.32):
+            grid = self.grid(vdd)
+            self.assertAlmostEqual(grid[-1], vdd, places=9)
+            self.assertLess(grid[0], 0.15 + 0.02 + 1e-9)
+            self.assertGreaterEqual(grid[0], 0.15 - 1e-9)
+            self.assertAlmostEqual(grid[1] - grid[0], 0.02, places=12)
+
+    def figures(self, currents, vdd=1.2):
+        vctrl = self.grid(vdd)
+        return params.pump_figures(vctrl, *currents(vctrl), vdd, {"16m": vdd - 0.21, "8m": vdd - 0.45})
+
+    def test_law_and_its_clamps(self):
+        found = self.figures(law_pump)
+        # (1.2 - V) / Rg + leak = slope (V - 1.10), and slope (0.40 - V) + leak = (1.2 - V) / Rg
+        leak = -1e-9
+        self.assertAlmostEqual(found["ceiling_v"], (1.2 / RG + 1.10 * CLAMP_SLOPE + leak) / (1 / RG + CLAMP_SLOPE),
+                               places=9)
+        self.assertAlmostEqual(found["floor_v"], (0.40 * CLAMP_SLOPE + leak - 1.2 / RG) / (CLAMP_SLOPE - 1 / RG),
+                               places=9)
+        self.assertAlmostEqual(found["icp_up_16m_ua"], 0.21 / RG * 1e6, places=6)
+        self.assertAlmostEqual(found["icp_dn_8m_ua"], 0.45 / RG * 1e6, places=6)
+        self.assertAlmostEqual(found["idle_16m_na"], -1, places=6)
+
+    def test_table_spans_the_clamps(self):
+        found = self.figures(law_pump)
+        table = params.loop_margin.pump_table(found)
+        vctrl, up, down = table
+        self.assertAlmostEqual(vctrl[0], 0.34, places=9)
+        self.assertAlmostEqual(vctrl[-1], 1.12, places=9)
+        np.testing.assert_allclose(up, (1.2 - vctrl) / RG, atol=1e-15)
+        np.testing.assert_allclose(down, (1.2 - vctrl) / RG, atol=1e-15)
+
+    def test_fixed_pump_reaches_the_supply(self):
+        found = self.figures(fixed_pump)
+        self.assertAlmostEqual(found["ceiling_v"], 1.2 - 0.05 * 1e-9 / 2e-6, places=9)
+        self.assertAlmostEqual(found["floor_v"], 0.40 - (2.1e-6 + 1e-9) / CLAMP_SLOPE, places=9)
+        self.assertAlmostEqual(found["icp_up_16m_ua"], 2.0, places=6)
+        self.assertAlmostEqual(found["icp_dn_16m_ua"], 2.1, places=6)
+        # within 10% down to 1.8 uA, 45 mV below VDD
+        self.assertAlmostEqual(found["pump_high_v"], 1.14, places=9)
+        self.assertAlmostEqual(found["pump_low_v"], self.grid()[0], places=9)
+
+    def test_sourcing_leak_leaves_the_ceiling_at_the_supply(self):
+        found = self.figures(lambda vctrl: fixed_pump(vctrl, leak=1e-9))
+        self.assertEqual(found["ceiling_v"], self.grid()[-1])
+
+    def test_law_keeps_its_compliance(self):
+        found = self.figures(law_pump)
+        self.assertLess(found["pump_low_v"], 0.45)
+        self.assertGreater(found["pump_high_v"], 1.2 - 0.12)
+
+    def test_no_floor_clamp_fails(self):
+        with self.assertRaisesRegex(ParamsError, "floor"):
+            self.figures(lambda vctrl: fixed_pump(vctrl, floor=0.0))
+
+    def test_pump_that_does_not_pull_fails(self):
+        with self.assertRaisesRegex(ParamsError, "both ways"):
+            self.figures(lambda vctrl: fixed_pump(vctrl, down=-1e-6))
+
+    def write(self, folder, currents, grids=None):
+        vctrl = self.grid()
+        for name, current, grid in zip(params.PUMP_SWEEPS, currents(vctrl), grids or [vctrl] * 3):
+            np.savetxt(Path(folder) / name, np.column_stack([grid, current]))
+
+    def test_sweep_files(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, law_pump)
+            vctrl, (idle, up, down) = params.read_sweeps(folder)
+            np.testing.assert_allclose(up - idle, (1.2 - vctrl) / RG, atol=1e-15)
+            np.testing.assert_allclose(idle - down, (1.2 - vctrl) / RG, atol=1e-15)
+
+    def test_sweeps_on_other_grids_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            vctrl = self.grid()
+            self.write(folder, law_pump, [vctrl, vctrl, vctrl + 0.001])
+            with self.assertRaisesRegex(ParamsError, "pump_dn.txt"):
+                params.read_sweeps(folder)
+
+    def test_missing_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, law_pump)
+            (Path(folder) / "pump_up.txt").unlink()
+            with self.assertRaisesRegex(ParamsError, "pump_up.txt"):
+                params.read_sweeps(folder)
 
 
 def fake_simulator(folder, status, text):
