@@ -1,9 +1,10 @@
 .subckt nutrec_top VDD VSS DIN EN IBIAS RCLK RDATA LOCK
 
-* input buffer
-* the line arrives through 1 kOhm with 2 ns edges, so a kit buffer squares it
-XBin D DIN VDD VSS sg13g2_buf_2
-* 100 um from the buffer to the PFD and the sampler
+* input gate
+* The line arrives through 1 kOhm with 2 ns edges, so a kit gate squares it. EN on its
+* lower input holds D low while EN is low, so a toggling line then drives only the gate's input.
+XBin D DIN EN VDD VSS sg13g2_and2_2
+* 100 um from the gate to the PFD and the sampler
 CWd D VSS 15f
 
 * analog core
