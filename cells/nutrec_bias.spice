@@ -34,6 +34,10 @@ XNref VBP VBN VSS VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.6
 XPdiode VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 18u x 18u: 0.49 pF to VDD
 XCvbp VBP VDD cap_cmim w=18u l=18u
+* While EN is low VBP sits near VDD. As EN rises, en_b falls and pulls VBP down through
+* this 0.25 pF by a third of VDD, about its working level, so the decap need not be
+* discharged by the 1 uA branch, which took 200 ns; VBP recovers in 40 to 120 ns.
+XCkick VBP en_b cap_cmim w=13u l=13u
 
 * wire loads at 0.15 fF/um of metal1 or metal2 (the kit's Magic extraction rules, one neighbour at twice the minimum spacing)
 * the pins' runs inside the cell; the top level carries those between blocks
