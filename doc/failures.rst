@@ -304,3 +304,56 @@ Lock run stopped short of its own flag
    LOCK, 0.5 V, and the measurement, which reads LOCK at VDD / 2 (0.54 V at ss), found
    no flag. cdr16 never showed it, because it runs on after the stop. benches/cdr16_lock.sp
    now runs 20 ns past the stop, so LOCK is at the rail when the run ends.
+
+Preset and standby
+------------------
+
+Preset sink cascode
+   The preset's sink unit, cascoded on its own gate by a 1 um by 0.5 um device, lost
+   44% of its current at ss, because the short cascode's higher threshold left the
+   unit in triode. A 4 um by 1 um cascode keeps the unit within 2% for drains from 0.2
+   to 0.45 V at every corner.
+
+Reference kicked by the detector
+   A pull-down detector and replica of 30 um2 each coupled VFILT's slew into their
+   shared gate and from there into REF, which moved by 70 mV and recovered over
+   microseconds through Rpre. The pull-down diode and the tail boost also stood on the
+   foot switch, whose drop under tens of uA lowered every VBNA sink. The detector and
+   replica are now 4 um2, and only the unit sinks stand on the foot switch.
+
+Pull-down conducting at rest at ff
+   With a single short diode and output device, the pull-down drew about 100 nA at
+   rest at ff. The bleed leaves its node a few Ut above VSS, where a short NMOS already
+   conducts at 105 C, and the output's 1 V of drain lowers its threshold further. Both
+   are stacks of three devices, and the preset's rest current at ff fell from about
+   340 to 280 nA.
+
+Mirror ratio of a narrow diode
+   The pull-up's 0.15 um diode mirrors into the 10 um output at 30 times at ff and 190
+   times at ss against 67 drawn. A wider diode with a wider output put about 100 fF on
+   the output's gate and slowed the last millivolts past 1.5 us, so the narrow diode
+   stays and the spread is covered by the preset bench at each corner.
+
+Operating point from a rail with the pump off
+   With VBN and VBP off, every device on some of the pump's nodes is off (the floor
+   clamp's gate, the amplifier's internal nodes), and at ss the operating point with
+   the filter set to a rail by .ic failed with both solvers. ngspice then fell back to
+   a transient operating point, which drops the .ic (the pump and preset started at the
+   preset), and in the standby deck that failed too.
+   The preset and standby benches add 100 GOhm from every node to ground (rshunt), with
+   which it converges and which moves the supply current by a few nA. The whole-receiver
+   lock benches start the same way and are to be checked for it at ss.
+
+Two receivers in one deck
+   Only one co-simulated lock detector can run in an ngspice process ('This VVP
+   simulation has already run and can not be reused'), so a standby deck with one
+   receiver from each rail stopped at its operating point. The standby deck holds one
+   receiver, from VSS, and the preset bench covers the start from VDD.
+
+Preset reference settling
+   Rpre is 4.9 MOhm of rppd with about 0.9 pF along it, a time constant near 2 us. From
+   an operating point the reference is already settled, but after EN falls from
+   operation the preset takes 6.6 to 8.2 us to come within 10 mV, and after a supply
+   ramp with EN low it is within 15 mV 8 us later (preset bench). Doubling Ipre would
+   quarter the time constant, but adds about 60 nA at ff, where the standby current is
+   5.97 uA against 6 uA. Open.
