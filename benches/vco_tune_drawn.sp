@@ -5,6 +5,8 @@ vco_tune_drawn: extracted relaxation VCO frequency across the control range
 * the pump and the comparators work.
 .include $ROOT/cells/nutrec_bias.spice
 .include $ROOT/cells/nutrec_cp.spice
+.include $ROOT/cells/nutrec_cpcore.spice
+.include $ROOT/cells/nutrec_vtoi.spice
 .include $ROOT/cells/nutrec_cpamp.spice
 .include $ROOT/cells/nutrec_preset.spice
 .include $ROOT/cells/nutrec_lf.spice

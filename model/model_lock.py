@@ -20,7 +20,7 @@ from params import SIMULATOR_FAILURE  # noqa: E402
 
 RATE = 16e6
 SYMBOLS = 450
-RECEIVER_CELLS = ["nutrec_bias", "nutrec_pfd", "nutrec_cp", "nutrec_cpamp", "nutrec_preset", "nutrec_lf", "nutrec_samp", "nutrec_top"]
+RECEIVER_CELLS = ["nutrec_bias", "nutrec_pfd", "nutrec_cp", "nutrec_cpcore", "nutrec_vtoi", "nutrec_cpamp", "nutrec_preset", "nutrec_lf", "nutrec_samp", "nutrec_top"]
 DETECTOR = "$ROOT/build/rtl/nutrec_lockdet.vvp"
 COSIM_LINK = "cosim_lockdet"
 

@@ -4,6 +4,8 @@ params_load: pump currents, admittance and preset at VCTRL with the extracted VC
 .include %{netlist}
 .include %{root}/cells/nutrec_bias.spice
 .include %{root}/cells/nutrec_cp.spice
+.include %{root}/cells/nutrec_cpcore.spice
+.include %{root}/cells/nutrec_vtoi.spice
 .include %{root}/cells/nutrec_cpamp.spice
 .include %{root}/cells/nutrec_preset.spice
 .include %{root}/cells/nutrec_lf.spice

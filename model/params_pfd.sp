@@ -4,6 +4,8 @@ params_pfd: pfd reset overlap with D and CK rising together, written by model/pa
 .include %{root}/cells/nutrec_bias.spice
 .include %{root}/cells/nutrec_pfd.spice
 .include %{root}/cells/nutrec_cp.spice
+.include %{root}/cells/nutrec_cpcore.spice
+.include %{root}/cells/nutrec_vtoi.spice
 .include %{root}/cells/nutrec_cpamp.spice
 .include %{root}/cells/nutrec_preset.spice
 .include %{root}/cells/nutrec_lf.spice
