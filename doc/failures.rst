@@ -51,6 +51,62 @@ Floor clamp level
    With a 4 um sense device the clamp held VCTRL at 0.39 V at ss. An 8 um device
    holds it at 0.42 V.
 
+Leakage at VCTRL
+   The fixed-current pump leaked 38.9 nS at VCTRL (ff, 105 C), nearly all of it
+   gate tunnelling in the floor clamp's sense device (4 um2 of gate at VGS = VCTRL, 7.6 nA
+   at 1.09 V). The rate-following pump's sense device has 1.44 um2 of gate, which keeps
+   the clamp at 0.38, 0.44 and 0.32 V (tt, ss, ff), and the loop_pm fit reads 18.9 nS.
+   A smaller gate spreads the clamp level further over the corners.
+
+Up mirror at the top of the window
+   With 2 um long PMOS units the up current fell 4% below the down current at
+   VDD - 0.12 V (ss), from channel-length modulation between the diode's drain at VSG
+   and the source's at 0.12 V. Units of W = 10 um, L = 4 um keep the mismatch within 3.7%.
+
+V-to-I offset
+   With the V-to-I's mirror at L = 2 um, VCTRL - sense reached 18 mV at the floor (ff),
+   because GATE sits 0.1 to 0.5 V above the mirror's diode. At L = 6 um it is 2 to 8 mV.
+
+V-to-I compensation
+   A capacitor from the sense node to the fold node gave 3 to 48 degrees: at 0.3 uA the
+   cascode's source is not a low impedance. Miller compensation with a zero resistor gives
+   63 degrees or more. A 150 kOhm rhigh zero resistor cost 25 degrees at ss, where rhigh is
+   high, so it is 130 kOhm with 0.38 pF.
+
+Ceiling clamp oscillation
+   A ceiling clamp that pulled VCTRL down through a pull-down on a copy of the V-to-I
+   current oscillated between 0.85 and 1.11 V with UP held (tt). Its loop crossed over at
+   a few MHz through R and C2, near the V-to-I's own unity gain. The clamp now draws a
+   defined current from VFILT, where C1 sets the crossover near 0.15 MHz.
+
+Ceiling clamp leakage
+   An NMOS pull-down of L = 1 um leaked 12 nA into VCTRL (ff, 105 C), and an NMOS diode
+   with its mirror on VFILT drew 20 nA at the 16 Mbit/s point, with 158 nS of slope,
+   because the copy cannot pull the diode's gate below about 90 mV. The diode and mirror
+   are now PMOS with their sources on VFILT and their gates held near VDD while the clamp
+   is off.
+
+Ceiling clamp reference
+   A reference of one long NMOS on VBN (W = 1.5 um, L = 7.5 um) put the ceiling at 0.145 V
+   below VDD at ss and 0.097 V at ff, and W = 0.6 um, L = 2 um the other way round. W = 0.8
+   um, L = 3.6 um gives 0.100 to 0.110 V at the three corners.
+
+Ceiling clamp at EN rising
+   After standby the clamp's reference came up before the V-to-I and pbias, so the clamp
+   drew 74 mV off the preset (tt). A 1 pF capacitor on the clamp's node holds it off for
+   about 2 us, and the preset moves by 1 mV.
+
+Amplifier loop gain from the follower's response
+   Taken as H / (1 - H) from VCTRL, the dump amplifier's phase margin read 7 to 9 degrees
+   low at the top of the window and 15 to 18 degrees high at the bottom against a break,
+   because its two inputs reach the output by different paths. The pump is now a core and
+   the amplifier, so cp_amp breaks the amplifier's own feedback input.
+
+Amplifier bench operating point at ss
+   With the pump's core in cp_amp the operating point at ss failed and fell back to a
+   transient one with the amplifier railed. Node sets on the bias lines, pbias, GATE, the
+   sense node and the driver's gate give the operating point directly.
+
 PFD
 ---
 
