@@ -162,14 +162,14 @@ echo "clamp_pct = $&clamp_pct"
 echo "floor_v = $&floor_v"
 echo "floor_ua = $&floor_ua"
 
-* supply current running and in standby, from a transient
-alter vhold dc = $centre
+* supply current at the 16 Mbit/s point and in standby, from a transient
+alter vhold dc = $rate16
 tran 20n 20u
 meas tran idd_run avg i(vss_cp) from=1u to=2u
 meas tran idd_standby avg i(vss_cp) from=15u to=20u
-let idd_ua = idd_run * 1e6
+let idd_16m_ua = idd_run * 1e6
 let idd_standby_na = idd_standby * 1e9
-echo "idd_ua = $&idd_ua"
+echo "idd_16m_ua = $&idd_16m_ua"
 echo "idd_standby_na = $&idd_standby_na"
 .endc
 
