@@ -206,8 +206,9 @@ while going
   end
 end
 
-* pump current with UP held and with DN held at each step, against the
-* window's middle; its floor and top bound the run of steps within 10%
+* pump current with UP held and with DN held at each step, against its law
+* through the window's middle, Icp in proportion to VDD - VCTRL; the pump's
+* floor and top bound the run of steps within 10% of the law
 alterparam pump = 1
 reset
 save i(vpump)
@@ -262,7 +263,8 @@ while going
   let going = 0
   if pumplow > 0
     let j = pumplow - 1
-    if (abs(iup[j] / upmid - 1) le 0.1) and (abs(idn[j] / dnmid - 1) le 0.1)
+    let law = (supply - vc[j]) / (supply - vc[middle])
+    if (abs(iup[j] / (upmid * law) - 1) le 0.1) and (abs(idn[j] / (dnmid * law) - 1) le 0.1)
       let pumplow = j
       let going = 1
     end
@@ -274,7 +276,8 @@ while going
   let going = 0
   if pumphigh < count - 1
     let j = pumphigh + 1
-    if (abs(iup[j] / upmid - 1) le 0.1) and (abs(idn[j] / dnmid - 1) le 0.1)
+    let law = (supply - vc[j]) / (supply - vc[middle])
+    if (abs(iup[j] / (upmid * law) - 1) le 0.1) and (abs(idn[j] / (dnmid * law) - 1) le 0.1)
       let pumphigh = j
       let going = 1
     end
