@@ -142,6 +142,16 @@ mismatch: all
 	    --out $(BUILD)/runs/mismatch > $(BUILD)/runs/mismatch.log 2>&1; \
 	    status=$$?; grep "^row mismatch_" $(BUILD)/runs/mismatch.log; exit $$status
 
+# loop_pm with five mismatch samples at the typical and slow corners, outside CI
+.PHONY: mismatch-margin
+mismatch-margin: all
+	@mkdir -p $(BUILD)/runs
+	@status=0; for corner in tt_1v20_27C ss_1v08_m40C; do \
+	    $(SIGNOFF) sim benches/mismatch.toml loop_pm --corner $$corner --samples 5 -j 5 \
+	        --out $(BUILD)/runs/mismatch_margin.$$corner > $(BUILD)/runs/mismatch_margin.$$corner.log 2>&1 || status=1; \
+	    grep "^row mismatch_pm" $(BUILD)/runs/mismatch_margin.$$corner.log; \
+	done; exit $$status
+
 # block benches at the crossings of the supply, temperature and passive ranges, outside CI,
 # two at a time, longest first; each log gives the figures, the rows judged and, last, the
 # cells run as schematics
