@@ -33,6 +33,8 @@ save v(ck) i(Vddvco)
 
 * secant search on VCTRL from two settings near 16 MHz; the period is nearly
 * linear in VCTRL, so two or three more runs reach the target within 10 ps
+* Periods are read from 300 ns on, because the bias that EN gates recovers over
+* about 100 ns after EN rises at 20 ns.
 let setting = vector(10) * 0
 let period = vector(10) * 0
 let setting[0] = supply - 0.3
@@ -43,11 +45,11 @@ while (i < 10) and (found < 0)
   let level = setting[i]
   alterparam vctl = $&level
   reset
-  tran 0.2n 200n
+  tran 0.2n 500n
   let ta = -1
   let tb = -1
-  meas tran ta when v(ck)=$&const.half rise=1
-  meas tran tb when v(ck)=$&const.half rise=2
+  meas tran ta when v(ck)=$&const.half rise=1 td=300n
+  meas tran tb when v(ck)=$&const.half rise=2 td=300n
   if ta > 0
     if tb > ta
       let const.period[const.i] = tb - ta
@@ -88,20 +90,20 @@ if found < 0
   quit 1
 end
 
-* four periods from the second rising edge
+* four periods from the second rising edge after 300 ns
 let vctrl_16m_v = setting[found]
 alterparam vctl = $&vctrl_16m_v
 reset
-tran 0.2n 420n
-meas tran r2 when v(ck)=$&const.half rise=2
-meas tran f2 when v(ck)=$&const.half fall=2
-meas tran f3 when v(ck)=$&const.half fall=3
-meas tran f4 when v(ck)=$&const.half fall=4
-meas tran f5 when v(ck)=$&const.half fall=5
-meas tran r3 when v(ck)=$&const.half rise=3
-meas tran r4 when v(ck)=$&const.half rise=4
-meas tran r5 when v(ck)=$&const.half rise=5
-meas tran r6 when v(ck)=$&const.half rise=6
+tran 0.2n 720n
+meas tran r2 when v(ck)=$&const.half rise=2 td=300n
+meas tran f2 when v(ck)=$&const.half fall=1 td=$&r2
+meas tran r3 when v(ck)=$&const.half rise=3 td=300n
+meas tran f3 when v(ck)=$&const.half fall=1 td=$&r3
+meas tran r4 when v(ck)=$&const.half rise=4 td=300n
+meas tran f4 when v(ck)=$&const.half fall=1 td=$&r4
+meas tran r5 when v(ck)=$&const.half rise=5 td=300n
+meas tran f5 when v(ck)=$&const.half fall=1 td=$&r5
+meas tran r6 when v(ck)=$&const.half rise=6 td=300n
 let high_time = (f2 - r2) + (f3 - r3) + (f4 - r4) + (f5 - r5)
 let total = r6 - r2
 let low_time = total - high_time

@@ -367,7 +367,8 @@ First periods after EN in vco_tune
    runs two periods of about 17 ns meanwhile (tt), so every step read 52 MHz and the
    bench stopped with 'the VCO does not work at VCTRL = 0.7 V' in both the receiver's
    and the drawn VCO's configuration. EN now rises at 100 ns and the period is taken
-   from 300 ns.
+   from 300 ns. vco_duty read its first two rising edges the same way and stopped with
+   'the period does not move with VCTRL'; it now reads every edge from 300 ns on.
 
 Quiet count across an enable cycle
    lockdet_tb counted the RCLK edge that falls with EN when the VCO halts with CK
