@@ -3,7 +3,7 @@ bias generator at the operating point
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 
 * test units with drains at mid-rail
 Vmidn drain_n 0 {vdd/2}
@@ -16,11 +16,13 @@ op
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let vbna_v = v(vbna)
+let enr_v = v(enr)
 let unit_n_ua = -i(Vmidn) * 1e6
 let unit_p_ua = i(Vmidp) * 1e6
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vbna_v = $&vbna_v"
+echo "enr_v = $&enr_v"
 echo "unit_n_ua = $&unit_n_ua"
 echo "unit_p_ua = $&unit_p_ua"
 .endc

@@ -3,7 +3,7 @@ cmp_noise: comparator noise at its trip point, referred to the ramp input
 .param level = 0.22
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven en 0 {vdd}
 Xcmpbias vdd 0 vbn pa pc vcl nutrec_cmpbias
 

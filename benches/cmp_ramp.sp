@@ -3,7 +3,7 @@ cmp_ramp: ramp comparator into the latch, delay and offset against common mode
 .param cm=0.7 start=1.2 slope=8e6
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven enset 0 pwl(0 0 5n 0 5.2n {vdd})
 Ren enset en 1k
 

@@ -3,7 +3,7 @@ cp_amp: loop gains of the pump's dump amplifier and V-to-I, as loaded in the pum
 * bias
 Vbias vdd_bias 0 {vdd}
 Ibias vdd_bias ibias 5u
-Xbias vdd_bias 0 ibias vdd_bias vbn vbp vbna nutrec_bias
+Xbias vdd_bias 0 ibias vdd_bias vbn vbp vbna enr nutrec_bias
 
 * logic drivers, UP and DN low
 Vlogic vdd_logic 0 {vdd}

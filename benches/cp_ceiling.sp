@@ -3,7 +3,7 @@ cp_ceiling: pump held at UP from VCTRL at VDD, as at power-up with EN high
 * bias, EN high
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias vdd vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias vdd vbn vbp vbna enr nutrec_bias
 
 * UP held, DN low
 Vupin upin 0 dc {vdd}

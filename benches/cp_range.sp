@@ -3,7 +3,7 @@ cp_range: pump currents against VCTRL, up/down match, ceiling and floor clamps, 
 * bias
 Vbias vdd_bias 0 {vdd}
 Ibias vdd_bias ibias 5u
-Xbias vdd_bias 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd_bias 0 ibias en vbn vbp vbna enrun nutrec_bias
 
 * logic drivers
 * dc values set the held state for the sweeps, the EN waveform gives standby after 2 us

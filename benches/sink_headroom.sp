@@ -2,7 +2,7 @@ sink_headroom: VCO ramp current against the ramp voltage, VCO held in phase A
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven en 0 {vdd}
 
 * VCTRL below every ramp voltage swept, so that neither comparator trips

@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 * bias pad
 Cibias ibias 0 0.2p
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven enset 0 pwl(0 0 20n 0 20.2n {vdd})
 Ren enset en 1k
 

@@ -2,7 +2,7 @@ vco_run: relaxation VCO and its bias running at a fixed control voltage
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven ensrc 0 pwl(0 0 100n 0 102n {vdd})
 Ren ensrc en 1k
 

@@ -20,7 +20,7 @@ Vdd vdd 0 pwl(0 0 50n {vdd})
 Vlevel level 0 {vdd}
 Rlevel level 0 1meg
 Ibias vdd ibias pwl(0 0 50n 5u)
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven ensrc 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren ensrc en 1k
 
@@ -40,7 +40,7 @@ Xvco vdd 0 vctrl vbn en ck ckb nutrec_vco
 .if (pump == 1)
 Vddp vddp 0 {vdd}
 Ibiasp vddp ibiasp 5u
-Xbiasp vddp 0 ibiasp enpump vbnp vbpp vbnap nutrec_bias
+Xbiasp vddp 0 ibiasp enpump vbnp vbpp vbnap enrp nutrec_bias
 Renpump vddp enpump 1k
 Vupin upin 0 0
 Vdnin dnin 0 0

@@ -11,7 +11,7 @@ vctrl_load: admittance at VCTRL of the loop filter with the pump and the VCO att
 * bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Venin enin 0 {vdd}
 Renin enin en 1k
 

@@ -1,78 +1,92 @@
 .subckt nutrec_preset VDD VSS EN VBNA VCTRL VFILT
-* Only VFILT is driven. VCTRL follows it through the filter's 80 kOhm, and the pump's
-* and VCO's leakage on VCTRL (under 10 nA at 105 C) moves it by under 1 mV.
+* Only VFILT is driven. VCTRL follows it through the filter's 80 kOhm.
+* The reference stays biased while EN is high, so it is settled when EN falls.
 
 * enable
 Xenb en_b EN VDD VSS sg13g2_inv_1
-* every VBNA sink stands on this switch, so EN high draws nothing
-XMfoot foot en_b VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * preset reference
-* One sink unit, 62 nA at tt, through 4.9 MOhm of rppd puts REF at VDD - 0.30 V. The
-* resistor is ten instances, so that the model spreads its 0.9 pF along the line as the
-* drawn resistor does; one instance puts half of it on REF.
-XRpre1 VDD rpre1 VSS rppd w=0.5u l=95u b=9
-XRpre2 rpre1 rpre2 VSS rppd w=0.5u l=95u b=9
-XRpre3 rpre2 rpre3 VSS rppd w=0.5u l=95u b=9
-XRpre4 rpre3 rpre4 VSS rppd w=0.5u l=95u b=9
-XRpre5 rpre4 rpre5 VSS rppd w=0.5u l=95u b=9
-XRpre6 rpre5 rpre6 VSS rppd w=0.5u l=95u b=9
-XRpre7 rpre6 rpre7 VSS rppd w=0.5u l=95u b=9
-XRpre8 rpre7 rpre8 VSS rppd w=0.5u l=95u b=9
-XRpre9 rpre8 rpre9 VSS rppd w=0.5u l=95u b=9
-XRpre10 rpre9 ref VSS rppd w=0.5u l=95u b=9
-* replica of the pull-down detector, at the unit's current
-XMrd ref gd gd VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Cascode on the unit's own gate, because the unit's drain would follow REF over the
-* supply range. 160 times the unit's W/L at L 1u; a 1 um by 0.5 um cascode left the
-* unit in triode at ss and lost 44% of the current.
-XMcas gd VBNA sink VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* sink unit, W 0.5u at L 20u; the tail and the bleed are the same unit
-XMsink sink VBNA foot VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Two sink units through 2.4 MOhm of rppd (4.7 mm at 0.5 um) put REF at VDD - 0.30 V,
+* the level of the earlier single unit through 4.9 MOhm at every corner. The resistor is
+* four segments, so that the model spreads its capacitance along the line.
+XRpre1 VDD rpre1 VSS rppd w=0.5u l=117u b=9
+XRpre2 rpre1 rpre2 VSS rppd w=0.5u l=117u b=9
+XRpre3 rpre2 rpre3 VSS rppd w=0.5u l=117u b=9
+XRpre4 rpre3 ref VSS rppd w=0.5u l=117u b=9
+* Replica of the detector, five of its fingers. The detector and the pair are small,
+* because their gate capacitance couples VFILT's slew into REF: with 12 um2 of detector
+* REF fell 67 mV as VFILT came down from VDD, and took 3 us to return through Rpre.
+XMrd ref gd gd VDD sg13_lv_pmos w=2.5u l=1u ng=5 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+* self-cascode, because the sink's drain would follow REF over the supply range
+XMcas gd VBNA sink VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* two fingers of the sink unit, W 0.5u at L 20u, 62 nA at tt
+XMsink sink VBNA VSS VSS sg13_lv_nmos w=1u l=20u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * error pair
-* weak inversion, L 4u for a small offset from the 0.13 V between the two drains
-XMtail tail VBNA foot VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM1 pd VFILT tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2 x ref tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Tail boost: a copy of the pull-up diode's current is returned to the tail at 0.9, so
-* the pair carries up to ten times its rest current while VFILT is far below REF.
-* Short devices, because a long one leaks tens of nA into the tail at 105 C.
-XMna va va VSS VSS sg13_lv_nmos w=0.33u l=0.13u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
-XMta tail va VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 42 nA at tt. A wide long device on VBNA gives 40% more at ss and 20% less at ff, where
+* a sink unit moves by 15% and 10%: the pull-up is weakest at ss and the rest current
+* highest at ff.
+XMtail tail VBNA VSS VSS sg13_lv_nmos w=0.8u l=60u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+XM1 pd VFILT tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 x ref tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Tail boost: a copy of the pull-up diode's current returns to the tail. The copy below
+* carries 1.5 to 1.9 times the diode's current, so the boost latches the pull-up on while
+* VFILT is below REF, and the pair lets it go as VFILT reaches REF. Short devices,
+* because a long one leaks tens of nA into the tail at 105 C.
+XMna va va VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=10 as=0.51p ad=0.51p ps=8.8u pd=8.8u
+XMta tail va VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=9 as=0.459p ad=0.459p ps=7.9u pd=7.9u
+* As EN falls, en_b lifts va through this 0.1 pF and the boost pulls about 0.1 pC
+* through the pair. Below REF it comes from x, which the tail alone takes 0.5 us to bring
+* down to the diode's level; above REF it comes from pd, which holds x at VDD.
+XCkick va en_b cap_cmim w=8u l=8u
 
 * pull-up
-* The bleed returns 1.15 times the VFILT side's current to the REF side, so the
-* pull-up diode carries nothing until VFILT is 2 to 4 mV under REF.
-XMpd pd pd VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpk x pd VDD VDD sg13_lv_pmos w=2.3u l=4u as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XMpu x x VDD VDD sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMpa va x VDD VDD sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* Nominally 67 times the diode; the narrow diode makes it 30 at ff and 190 at ss.
-* L 0.2u keeps its gate, and with it the turn-off lag, small.
-XMpout VFILT x VDD VDD sg13_lv_pmos w=10u l=0.2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* clamps while EN is high
+* The bleed returns 7/6 of the VFILT side's current to the REF side, so the pull-up
+* diode carries nothing until VFILT is a few mV under REF.
+XMpd pd pd VDD VDD sg13_lv_pmos w=3u l=1u ng=6 as=1.02p ad=1.02p ps=10.08u pd=10.08u
+XMpk x pd VDD VDD sg13_lv_pmos w=3.5u l=1u ng=7 as=1.19p ad=1.19p ps=11.76u pd=11.76u
+* Diode and output are stacks of three devices. At 105 C the bleed leaves x only 2 Ut
+* under VDD, where a single output device conducts hundreds of nA.
+XMpu x x xmid VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpu2 xmid x xtop VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpu3 xtop x VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the boost's copy, one device of the stack's length, which has no stack effect
+XMpa va x VDD VDD sg13_lv_pmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 40 fingers of the diode stack
+XMpout VFILT x psrc VDD sg13_lv_pmos w=20u l=0.2u ng=40 as=6.8p ad=6.8p ps=67.2u pd=67.2u
+XMpsw psrc x ptop VDD sg13_lv_pmos w=20u l=0.2u ng=40 as=6.8p ad=6.8p ps=67.2u pd=67.2u
+XMptop ptop x pen VDD sg13_lv_pmos w=20u l=0.2u ng=40 as=6.8p ad=6.8p ps=67.2u pd=67.2u
+* With EN high this switch is a fourth off device in the stack, which halves the
+* output's leakage into VFILT at 105 C.
+XMpen pen EN VDD VDD sg13_lv_pmos w=15u l=0.13u ng=10 as=5.1p ad=5.1p ps=36.8u pd=36.8u
+* coarse pull-up
+* While the pull-up diode carries more than about a unit, gc rises and a follower from
+* VDD drives VFILT. It stops at VDD less a threshold, 30 to 250 mV under REF, and gc falls
+* again as the diode's current does. Without it the pull-up took 2.4 us at ss.
+XMcmp gc x VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcs gc VBNA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcoarse VDD gc VFILT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clamp while EN is high
 XMxoff x en_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* With the sink off, the replica carries nothing and gd would float low enough to turn
-* the detector on, so gd is pulled to VDD while EN is high.
-XMgdoff gd en_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * pull-down
-* The detector runs at 0.85 of the replica's current with VFILT at REF, and its current
-* grows e-fold every 30 mV above. The bleed unit takes all of it until VFILT is a few mV
-* over REF at tt and ss; at ff the two meet near REF.
-XMdd z gd VFILT VDD sg13_lv_pmos w=0.85u l=4u as=0.289p ad=0.289p ps=2.38u pd=2.38u
-XMbl z VBNA foot VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The detector, one replica finger, runs at two fifths of a unit with VFILT at REF
+* against a bleed of two units in series, so the diode stack carries nothing until VFILT
+* is a few mV over REF. Its current grows e-fold every 26 to 43 mV above.
+* opens while EN is high, so the detector then draws nothing from VFILT
+XMdsw dsrc EN VFILT VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdd z gd dsrc VDD sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbl z VBNA zbl VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbl2 zbl VBNA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Diode and output are stacks of three short devices. A single short device conducts
-* at the few Ut that the bleed leaves on z at 105 C, and the output's 1 V of drain
-* lowers its threshold further; together about 100 nA of standby current at ff.
-XMn3 z z zmid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMn3mid zmid z zlow VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMn3foot zlow z VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 60 times the diode stack
-XMnout VFILT z nmid VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XMnmid nmid z nlow VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XMnfoot nlow z VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* at the few Ut that the bleed leaves on z at 105 C.
+XMn3 z z zmid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMn3mid zmid z zlow VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMn3foot zlow z VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 50 fingers of the diode stack
+XMnout VFILT z nmid VSS sg13_lv_nmos w=15u l=0.13u ng=50 as=5.1p ad=5.1p ps=64u pd=64u
+XMnmid nmid z nlow VSS sg13_lv_nmos w=15u l=0.13u ng=50 as=5.1p ad=5.1p ps=64u pd=64u
+XMnfoot nlow z VSS VSS sg13_lv_nmos w=15u l=0.13u ng=50 as=5.1p ad=5.1p ps=64u pd=64u
 * clamp while EN is high
 XMzoff z EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -83,19 +97,11 @@ CWref ref VSS 3f
 CWrpre1 rpre1 VSS 0.3f
 CWrpre2 rpre2 VSS 0.3f
 CWrpre3 rpre3 VSS 0.3f
-CWrpre4 rpre4 VSS 0.3f
-CWrpre5 rpre5 VSS 0.3f
-CWrpre6 rpre6 VSS 0.3f
-CWrpre7 rpre7 VSS 0.3f
-CWrpre8 rpre8 VSS 0.3f
-CWrpre9 rpre9 VSS 0.3f
 * 20 um from the replica to the cascode and the detector
 CWgd gd VSS 3f
 * 10 um inside the reference sink
 CWsink sink VSS 1.5f
-* 30 um along the three sinks to the foot switch
-CWfoot foot VSS 4.5f
-* 20 um from the pair to the tail unit and the boost
+* 20 um from the pair to the tail and the boost
 CWtail tail VSS 3f
 * 20 um from the pair to its diode and the bleed's gate
 CWpd pd VSS 3f
@@ -103,9 +109,20 @@ CWpd pd VSS 3f
 CWx x VSS 4.5f
 * 10 um from the boost diode to the boost device
 CWva va VSS 1.5f
+* 10 um from the comparator to the follower
+CWgc gc VSS 1.5f
+* 5 um inside each stack
+CWxmid xmid VSS 0.75f
+CWxtop xtop VSS 0.75f
+CWptop ptop VSS 0.75f
+CWpen pen VSS 0.75f
+CWpsrc psrc VSS 0.75f
+* 10 um from the switch to the detector
+CWdsrc dsrc VSS 1.5f
 * 30 um from the detector past the bleed and the diode stack to the output stack
 CWz z VSS 4.5f
-* 5 um inside each stack
+* 5 um inside the bleed and each stack
+CWzbl zbl VSS 0.75f
 CWzmid zmid VSS 0.75f
 CWzlow zlow VSS 0.75f
 CWnmid nmid VSS 0.75f

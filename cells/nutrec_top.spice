@@ -1,18 +1,22 @@
 .subckt nutrec_top VDD VSS DIN EN IBIAS RCLK RDATA LOCK
 
 * input gate
-* The line arrives through 1 kOhm with 2 ns edges, so a kit gate squares it. EN on its
-* lower input holds D low while EN is low, so a toggling line then drives only the gate's input.
-XBin D DIN EN VDD VSS sg13g2_and2_2
+* The line arrives through 1 kOhm with 2 ns edges, so a kit gate squares it. ENR on its
+* lower input holds D low until the loop runs, so a toggling line in standby drives only
+* the gate's input.
+XBin D DIN ENR VDD VSS sg13g2_and2_2
 * 100 um from the gate to the PFD and the sampler
 CWd D VSS 15f
 
 * analog core
-Xbias VDD VSS IBIAS EN VBN VBP VBNA nutrec_bias
-Xpfd VDD VSS D CK EN UP UPB DN DNB nutrec_pfd
-Xcp VDD VSS UP UPB DN DNB EN VBN VBP VBNA VCTRL VFILT nutrec_cp
+* EN reaches the bias alone. Every other block runs on ENR, which rises once VBN and VBP
+* have recovered from standby and falls with EN, so the VCO starts on a settled bias and
+* the preset holds the filter until then.
+Xbias VDD VSS IBIAS EN VBN VBP VBNA ENR nutrec_bias
+Xpfd VDD VSS D CK ENR UP UPB DN DNB nutrec_pfd
+Xcp VDD VSS UP UPB DN DNB ENR VBN VBP VBNA VCTRL VFILT nutrec_cp
 Xlf VDD VCTRL VFILT nutrec_lf
-Xvco VDD VSS VCTRL VBN EN CK CKB nutrec_vco
+Xvco VDD VSS VCTRL VBN ENR CK CKB nutrec_vco
 Xsamp VDD VSS D CK RQ nutrec_samp
 
 * wiring between blocks
@@ -38,15 +42,17 @@ CWdn DN VSS 5f
 CWdnb DNB VSS 5f
 * about 35 um from the sampler to its output buffer
 CWrq RQ VSS 5f
-* 150 um from the pin to the bias, the PFD, the pump and the VCO
-CWen EN VSS 22.5f
+* 20 um from the pin to the bias
+CWen EN VSS 3f
+* 150 um from the bias to the input gate, the PFD, the pump, the VCO and the lock detector
+CWenr ENR VSS 22.5f
 
 * lock detector, co-simulated in Icarus
 * The bridges read their inputs through a 100 ps low-pass. On the raw logic
 * edges ngspice's adc_bridge stopped the transient with 'timestep too small'.
 RFck CK ck_f 20k
 CFck ck_f VSS 5f
-RFen EN en_f 20k
+RFen ENR en_f 20k
 CFen en_f VSS 5f
 RFup UP up_f 20k
 CFup up_f VSS 5f

@@ -13,7 +13,7 @@ params_load: pump sweep, admittance and preset at VCTRL with the extracted VCO, 
 * bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Venin enin 0 {vdd}
 Renin enin en 1k
 

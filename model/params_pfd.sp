@@ -19,7 +19,7 @@ params_pfd: pfd reset overlap with D and CK rising together, written by model/pa
 * supply ramp from zero, so no operating point of the flip-flops is needed
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Ibias vdd ibias pwl(0 0 10n 5u)
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 Ven ensrc 0 pwl(0 0 30n 0 {30n + edge} {vdd})
 Ren ensrc en 1k
 CWen en 0 22.5f

@@ -6,7 +6,7 @@ params_vco: extracted VCO period at four control levels, written by model/params
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Xbias vdd 0 ibias en vbn vbp vbna nutrec_bias
+Xbias vdd 0 ibias en vbn vbp vbna enr nutrec_bias
 * EN rises well before the first level, so VBN has recovered from its standby gate
 Ven ensrc 0 pwl(0 0 20n 0 22n {vdd})
 Ren ensrc en 1k
