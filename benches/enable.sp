@@ -60,6 +60,7 @@ let second_ns = (edges[2] - edges[1]) * 1e9
 let settled_ns = (edges[count - 1] - edges[count - 11]) * 1e8
 let first_error_pct = (first_ns - settled_ns) / settled_ns * 100
 let second_error_pct = (second_ns - settled_ns) / settled_ns * 100
+let first_error_abs_pct = abs(first_error_pct)
 let shortest_ns = first_ns
 let index = 1
 while index < 5
@@ -79,6 +80,7 @@ echo "second_ns = $&second_ns"
 echo "settled_ns = $&settled_ns"
 echo "first_error_pct = $&first_error_pct"
 echo "second_error_pct = $&second_error_pct"
+echo "first_error_abs_pct = $&first_error_abs_pct"
 echo "shortest_pct = $&shortest_pct"
 echo "periods = $&periods"
 .endc

@@ -398,48 +398,108 @@ Preset sink cascode
    The preset's sink unit, cascoded on its own gate by a 1 um by 0.5 um device, lost
    44% of its current at ss, because the short cascode's higher threshold left the
    unit in triode. A 4 um by 1 um cascode keeps the unit within 2% for drains from 0.2
-   to 0.45 V at every corner.
+   to 0.45 V at every corner; the two-unit sink now has an 8 um by 1 um one.
 
 Reference kicked by the detector
    A pull-down detector and replica of 30 um2 each coupled VFILT's slew into their
    shared gate and from there into REF, which moved by 70 mV and recovered over
-   microseconds through Rpre. The pull-down diode and the tail boost also stood on the
-   foot switch, whose drop under tens of uA lowered every VBNA sink. The detector and
-   replica are now 4 um2, and only the unit sinks stand on the foot switch.
+   microseconds through Rpre. With the reference always biased the same held for a
+   detector of 12 um2 and a pair of 8 um2 on REF: REF fell 67 mV as VFILT came down from
+   VDD and took 3 us to return (tt), and the filter followed it. The detector is now
+   0.5 um2, the replica five of its fingers and the pair 0.5 um2 a side, and REF moves
+   by a few mV.
 
 Pull-down conducting at rest at ff
    With a single short diode and output device, the pull-down drew about 100 nA at
    rest at ff. The bleed leaves its node a few Ut above VSS, where a short NMOS already
    conducts at 105 C, and the output's 1 V of drain lowers its threshold further. Both
-   are stacks of three devices, and the preset's rest current at ff fell from about
-   340 to 280 nA.
+   are stacks of three devices.
+
+Pull-up conducting at rest at ff
+   The same holds for the pull-up: the bleed leaves x about 2 Ut under VDD, and a
+   single 20 um output at l 0.2 um conducted about 200 nA there at 105 C, pushing the
+   rest point to the pull-down's edge, where both outputs then drew 100 to 150 nA. The
+   pull-up's diode and output are stacks of three, and a fourth switch on EN in the
+   output stack halves its leakage into VFILT while EN is high (4.5 nA at ff).
 
 Mirror ratio of a narrow diode
-   The pull-up's 0.15 um diode mirrors into the 10 um output at 30 times at ff and 190
-   times at ss against 67 drawn. A wider diode with a wider output put about 100 fF on
-   the output's gate and slowed the last millivolts past 1.5 us, so the narrow diode
-   stays and the spread is covered by the preset bench at each corner.
+   The pull-up's 0.15 um diode mirrored into the 10 um output at 30 times at ff and 190
+   times at ss against 67 drawn. The diodes and outputs are now fingers of one unit
+   (40 of the PMOS stack, 50 of the NMOS stack), and every ratio of the dead band
+   (7/6 in the pull-up, five replica fingers to one detector finger against two sink
+   units) is made of fingers or instances of one device. A W ratio at 0.5 um read 5.6,
+   6.5 and 9.1 over the corners for 6 drawn; fingers read 6.00.
 
-Operating point from a rail with the pump off
-   With VBN and VBP off, every device on some of the pump's nodes is off (the floor
-   clamp's gate, the amplifier's internal nodes), and at ss the operating point with
-   the filter set to a rail by .ic failed with both solvers. ngspice then fell back to
-   a transient operating point, which drops the .ic (the pump and preset started at the
-   preset), and in the standby deck that failed too.
-   The preset and standby benches add 100 GOhm from every node to ground (rshunt), with
-   which it converges and which moves the supply current by a few nA. The whole-receiver
-   lock benches start the same way and are to be checked for it at ss.
+Copy mirror at ff
+   A first cut set the bleed and the tail from a copy of the replica's finger current
+   into an NMOS diode. At 105 C a long NMOS diode carrying 20 nA sits at 20 to 40 mV,
+   under the 4 Ut that saturates it, so its mirrors carried 2.2 times the current meant
+   and the pull-down's edge moved 40 mV over REF. The bleed and the tail are VBNA units,
+   whose gate is set by the 1 uA diodes.
+
+Boost mirror at rest at ff
+   At the few nA the boost's copy carries at rest, its short diode sits at 20 mV and
+   its mirror gains about six at 105 C, which moved the pull-up's edge over REF. A
+   threshold device on va cured that but slowed the end of every pull-up by 1 us. The
+   tail boost stays, with 0.15 um fingers that leak 5 nA into the tail at ff, and the
+   rest point is set by the stacks.
+
+Pull-up too weak at ss
+   With matched fingers the pull-up reached 10 to 12 uA at ss, where the PMOS stack is
+   slow, and needed 2.4 us from VSS. A follower from VDD onto VFILT now carries the large
+   step: it turns on while the pull-up's diode carries more than a unit and stops at
+   VDD less an NMOS threshold, 30 to 250 mV under REF over the corners, so it cannot
+   overshoot. The tail is a wide long device whose current rises 40% at ss.
+
+Pull-up start after EN falls
+   While EN is high x is held at VDD, and after EN fell from the floor the tail alone
+   took 0.5 us to bring x to the level where the pull-up conducts (ss 2.1 us to settle).
+   A 0.1 pF capacitor from en_b lifts the boost node as EN falls; below REF the charge
+   comes from x, above REF from the pair's other side, which holds x at VDD.
+
+Pair and mirrors slow to recover
+   A 52 um2 pull-up mirror (six and seven fingers of 1 um by 4 um) took 1 us to return
+   from the coarse follower's fast step at ff and held the pull-up off; the mirror is
+   now fingers of 0.5 um by 1 um.
+
+Standby leakage of VBN units
+   A VBN unit with its gate at VSS and 1.3 V of drain leaks 15 to 25 nA at ff (long
+   lv NMOS: 15.5 nA/um at l 2 um, 25 at 0.5 um, 3.7 at 0.13 um). The run-enable timer's
+   sink and snap device stand on en_b, which is at VDD in standby, and the VBP branch's
+   unit on a 5 um switch on EN. Standing the unit on en_b as well cost the branch 2% of
+   its current through the inverter's 1 kOhm.
+
+VBP pulled to VDD
+   VBP is pulled to VDD while EN is low, which cuts the pump's standby current at ff
+   from 97 to 52 nA. The kick capacitor then has to carry VBP from VDD; sized for tt
+   (0.6 pF) it left VBP 0.2 V under its level at ff, where the pump's floor clamp pushed
+   VCTRL 90 mV up during the run enable's delay. At 0.38 pF VBP lands within 30 mV at
+   ff and 60 to 130 mV over its level at tt and ss, and is within 3 to 13% of its swing
+   when ENR rises.
+
+Operating point without rshunt
+   The preset and bias are defined in standby: their operating point with EN low
+   converges at ss from either rail. The pump's does not: with VBN at VSS and VBP at
+   VDD its amplifier (tail, fold nodes, mirror, drive, DUMP), its V-to-I (tail, fold
+   nodes, mirror, master_mid) and its sources (PBIAS, up_drain, down_drain, down_mid,
+   copy_mid, clamp_gate) rest on off devices only, and any two of the three groups with
+   1 GOhm to ground converge. With EN high the preset's off follower fails the same way
+   at -40 C. The preset, standby and run-enable benches therefore power up from a
+   supply ramp, which needs no operating point, and the preset bench holds each filter
+   at its starting level through bench switches until 5 us.
 
 Two receivers in one deck
    Only one co-simulated lock detector can run in an ngspice process ('This VVP
    simulation has already run and can not be reused'), so a standby deck with one
    receiver from each rail stopped at its operating point. The standby deck holds one
-   receiver, from VSS, and the preset bench covers the start from VDD.
+   receiver, and the preset bench covers the starts from each rail.
 
 Preset reference settling
-   Rpre is 4.9 MOhm of rppd with about 0.9 pF along it, a time constant near 2 us. From
-   an operating point the reference is already settled, but after EN falls from
-   operation the preset takes 6.6 to 8.2 us to come within 10 mV, and after a supply
-   ramp with EN low it is within 15 mV 8 us later (preset bench). Doubling Ipre would
-   quarter the time constant, but adds about 60 nA at ff, where the standby current is
-   5.97 uA against 6 uA. Open.
+   Rpre was 4.9 MOhm of rppd with about 0.9 pF along it, a time constant near 2 us, and
+   the reference was off while EN was high, so after EN fell from operation the preset
+   took 6.6 to 8.2 us. The reference now stays biased with EN high (190 nA, 0.2 uW), so
+   it is settled when EN falls. Rpre is 2.4 MOhm (4.7 mm at 0.5 um) on two sink units,
+   which keeps the earlier level at every corner; 2 mm would need about 0.29 uA, and
+   the standby current at ff then leaves no 100 nA to spare. After a supply ramp with
+   EN low the filter is within 10 mV 2.6 to 3.9 us after VDD is up, set by Rpre's own
+   time constant near 1 us.
