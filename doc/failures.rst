@@ -489,6 +489,17 @@ Operating point without rshunt
    supply ramp, which needs no operating point, and the preset bench holds each filter
    at its starting level through bench switches until 5 us.
 
+Floating stacks in a dc sweep
+   With EN high the preset's off output stacks leave ten internal nodes (xmid, xtop,
+   psrc, ptop, pen, dsrc, zmid, zlow, nmid, nlow) joined only to off devices. loop_pm's
+   params_load sweep at ss_1v08_m40C then stopped ('Timestep too small ... trouble with
+   node ibias'), and the clean-clone run of the merged preset also lost vco_fmax_drawn
+   at ff_1v32_105C, 9 ns after EN rose in vco_tune. Cut down to bias, pump, filter, a
+   held VCO and the preset in one dc sweep, the deck stopped with the preset and ran
+   without it or with the earlier one. Every configuration now sets rshunt=1e12, 1 TOhm
+   from each node to ground (1.3 pA at VDD): the cut deck and both benches run, and
+   1e13 still stops the cut deck.
+
 Two receivers in one deck
    Only one co-simulated lock detector can run in an ngspice process ('This VVP
    simulation has already run and can not be reused'), so a standby deck with one
