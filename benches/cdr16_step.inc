@@ -3,7 +3,7 @@
 
 .param rate = 16e6
 .param enable_at = 2u
-.param step_at = 10u
+.param step_at = 20u
 .include $ROOT/build/stimulus/cem_16m.inc
 .include $ROOT/cells/nutrec_top.spice
 
@@ -26,25 +26,15 @@ CLlock lock 0 20f
 
 .ic v(xtop.vctrl)=0 v(xtop.vfilt)=0
 
-* The window of 127 symbols from flag + 32 holds the step at every corner (the flag comes at 3.9 to 6.4 us), and
-* the run ends 8 us after the step, or at the window's end if that is later.
+* The step comes at 20 us, after the sampling point has settled from the lock (more than three R C1 after the flag at
+* ss, where the flag comes last), so the symbols before it give the reference; the run ends 8 us after the step.
+* Bit errors across the step are counted from the step to the run's end (step_bit_errors).
 * Tolerances and the maximum step as in cdr16 (Design failures, whole-receiver run time).
 .control
 option reltol=1e-3
 set xtrtol=7
 save v(line) v(en) v(rclk) v(rdata) v(lock) i(vdd) v(xtop.vctrl)
-stop when v(lock) > 0.5
-tran 0.1n 18u 0 0.1n
-let flagged = time[length(time) - 1]
-if flagged < 1.799e-05
-  delete all
-  let finish = flagged + 162 / 16e6
-  if finish < 18e-6
-    let finish = 18e-6
-  end
-  stop when time > $&finish
-  resume
-end
+tran 0.1n 28u 0 0.1n
 let idd = -i(vdd)
 wrdata cdr.txt v(line) v(en) v(rclk) v(rdata) v(lock) idd
 wrdata vctrl.txt v(xtop.vctrl)

@@ -41,6 +41,24 @@ def symbols(time, din, level, rate):
     return boundaries, np.array(bits)
 
 
+def bit_errors(indices, columns, boundaries, bits, rises, level, unit):
+    """Symbols among indices whose bit RDATA does not hold at the RCLK rise that ends the next symbol; a symbol
+    that the run does not reach, or with no RCLK rise within half a symbol of that boundary, is an error."""
+    time = columns["time"]
+    errors = 0
+    for k in indices:
+        if k + 1 >= len(boundaries) or k >= len(bits) or boundaries[k + 1] > time[-1]:
+            errors += 1
+            continue
+        nearest = rises[np.argmin(np.abs(rises - boundaries[k + 1]))]
+        if abs(nearest - boundaries[k + 1]) > unit / 2:
+            errors += 1
+            continue
+        received = int(value_at(time, columns["rdata"], nearest) > level)
+        errors += received != bits[k]
+    return errors
+
+
 def measure(columns, rate, vdd, enable_rise=1):
     time = columns["time"]
     level = vdd / 2
@@ -70,18 +88,7 @@ def measure(columns, rate, vdd, enable_rise=1):
     first = int(np.searchsorted(boundaries, flag, side="right")) + SETTLE_SYMBOLS
     window = range(first, first + WINDOW_SYMBOLS)
 
-    errors = 0
-    for k in window:
-        if k + 1 >= len(boundaries) or k >= len(bits) or boundaries[k + 1] > time[-1]:
-            errors += 1
-            continue
-        nearest = rises[np.argmin(np.abs(rises - boundaries[k + 1]))]
-        if abs(nearest - boundaries[k + 1]) > unit / 2:
-            errors += 1
-            continue
-        received = int(value_at(time, columns["rdata"], nearest) > level)
-        errors += received != bits[k]
-    figures["bit_errors"] = errors
+    figures["bit_errors"] = bit_errors(window, columns, boundaries, bits, rises, level, unit)
 
     if first + WINDOW_SYMBOLS < len(boundaries) and boundaries[first + WINDOW_SYMBOLS] <= time[-1]:
         start, stop = boundaries[first], boundaries[first + WINDOW_SYMBOLS]
@@ -112,11 +119,12 @@ def sample_position(falls, boundaries, k, end):
 
 def step_figures(columns, rate, vdd, step_at):
     """Largest excursions of the RCLK period and of the sampling point after a supply step at step_at, against
-    their means over the symbols before it, and the time the sampling point takes to stay within the band."""
+    their means over the symbols before it, the time the sampling point takes to stay within the band, and the
+    bit errors from the step to the run's end."""
     time = columns["time"]
     level = vdd / 2
     unit = 1 / rate
-    boundaries, _ = symbols(time, columns["din"], level, rate)
+    boundaries, bits = symbols(time, columns["din"], level, rate)
     rises = crossings(time, columns["rclk"], level, rising=True)
     falls = crossings(time, columns["rclk"], level, rising=False)
 
@@ -145,6 +153,7 @@ def step_figures(columns, rate, vdd, step_at):
         "step_period_pct": float(np.max(np.abs(periods - reference_period))) / unit * 100,
         "step_sample_ui": float(np.max(moved)),
         "step_reference_ui": reference_position,
+        "step_bit_errors": bit_errors(after[:-1], columns, boundaries, bits, rises, level, unit),
     }
     if not len(outside):
         figures["step_recovery_us"] = 0.0

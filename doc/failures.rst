@@ -489,6 +489,15 @@ Operating point without rshunt
    supply ramp, which needs no operating point, and the preset bench holds each filter
    at its starting level through bench switches until 5 us.
 
+Short periods while the bias recovers
+   With VBN gated by EN, the VCO started as EN rose while VBN was still recovering,
+   and ran two periods of about 17 ns at tt (First periods after EN in vco_tune), which
+   the PFD would have compared with the line and the pump acted on. The bias now gives
+   a run enable, ENR, which rises once a VBN unit has discharged a timer capacitor, 115
+   to 147 ns after EN over the three corners; the input gate, the PFD, the pump, the
+   VCO and the lock detector start on ENR. The enable bench holds the first RCLK period
+   to its own row.
+
 Floating stacks in a dc sweep
    With EN high the preset's off output stacks leave ten internal nodes (xmid, xtop,
    psrc, ptop, pen, dsrc, zmid, zlow, nmid, nlow) joined only to off devices. loop_pm's

@@ -42,6 +42,7 @@ class Receiver:
         self.rclk_falls = self.middles.copy()
         self.rdata_shift = 0
         self.rdata_invert = False
+        self.rdata_flips = ()
         self.en_edges = None
         self.lock_edges = None
 
@@ -58,10 +59,13 @@ class Receiver:
         return ramp_wave(edges, self.vdd, 0 if first_is_rise else 1, step=0.1e-9)
 
     def rdata(self):
-        """RDATA takes bit k 0.3 ns after the falling edge in mid-symbol k (shifted by rdata_shift symbols)."""
+        """RDATA takes bit k 0.3 ns after the falling edge in mid-symbol k (shifted by rdata_shift symbols,
+        inverted in the symbols of rdata_flips)."""
         levels = np.roll(self.bits, self.rdata_shift)
         if self.rdata_invert:
             levels = 1 - levels
+        for k in self.rdata_flips:
+            levels[k] = 1 - levels[k]
         edges, level = [], 0
         for k, bit in enumerate(levels):
             if bit != level:

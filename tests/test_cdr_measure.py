@@ -199,6 +199,25 @@ class SupplyStep(unittest.TestCase):
         self.assertEqual(result["step_recovery_us"], 0.0)
         self.assertAlmostEqual(result["step_period_pct"], 0.0, places=3)
 
+    def test_bit_flipped_after_the_step_is_counted(self):
+        receiver = Receiver(symbols=400)
+        receiver.rdata_flips = (310, 340)
+        _, result = self.step(receiver, 300)
+        self.assertEqual(result["step_bit_errors"], 2)
+
+    def test_bit_flipped_before_the_step_is_not_counted(self):
+        receiver = Receiver(symbols=400)
+        receiver.rdata_flips = (290,)
+        _, result = self.step(receiver, 300)
+        self.assertEqual(result["step_bit_errors"], 0)
+
+    def test_late_receiver_fails_the_bits_after_the_step(self):
+        # one symbol late gives an error at each transition: 64 in each 127 of PRBS7
+        receiver = Receiver(symbols=400)
+        receiver.rdata_shift = 1
+        _, result = self.step(receiver, 300)
+        self.assertGreater(result["step_bit_errors"], 30)
+
     def test_step_too_near_the_end_fails(self):
         receiver = Receiver(symbols=400)
         with self.assertRaises(MeasurementError):
