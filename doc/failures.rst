@@ -498,6 +498,16 @@ Short periods while the bias recovers
    VCO and the lock detector start on ENR. The enable bench holds the first RCLK period
    to its own row.
 
+Supply step in the settling tail
+   The supply-step benches first stepped VDD at 10 us. With the pump that follows the
+   rate, cdr16 locks in about 69 symbols at tt and the sampling point was still
+   settling from the lock through the step (0.567 UI at 9.5 us, 0.512 UI at 18 us, R C1
+   2.4 us), so it never came back within 0.01 UI of its mean over the 20 symbols before
+   the step, and the measurement stopped at all four runs of make supply. The step now
+   comes at 20 us and the run ends at 28 us. The window of 127 symbols after flag + 32
+   then ends before the step, so the measurement counts the bit errors from the step
+   to the run's end as well.
+
 Floating stacks in a dc sweep
    With EN high the preset's off output stacks leave ten internal nodes (xmid, xtop,
    psrc, ptop, pen, dsrc, zmid, zlow, nmid, nlow) joined only to off devices. loop_pm's
