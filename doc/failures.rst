@@ -392,6 +392,16 @@ Model relock after an idle line
    (make idle) comes from a run with 2 us of EN low after the idle line, where the
    preset sets the start, so it does not compare with the bench's relock with EN high.
 
+Supply step in the settling tail
+   The supply-step benches first stepped VDD at 10 us. With the pump that follows the
+   rate, cdr16 locks in about 69 symbols at tt and the sampling point was still
+   settling from the lock through the step (0.567 UI at 9.5 us, 0.512 UI at 18 us, R C1
+   2.4 us), so it never came back within 0.01 UI of its mean over the 20 symbols before
+   the step, and the measurement stopped at all four runs of make supply. The step now
+   comes at 20 us and the run ends at 28 us. The window of 127 symbols after flag + 32
+   then ends before the step, so the measurement counts the bit errors from the step
+   to the run's end as well.
+
 Preset and standby
 ------------------
 
@@ -497,16 +507,6 @@ Short periods while the bias recovers
    to 147 ns after EN over the three corners; the input gate, the PFD, the pump, the
    VCO and the lock detector start on ENR. The enable bench holds the first RCLK period
    to its own row.
-
-Supply step in the settling tail
-   The supply-step benches first stepped VDD at 10 us. With the pump that follows the
-   rate, cdr16 locks in about 69 symbols at tt and the sampling point was still
-   settling from the lock through the step (0.567 UI at 9.5 us, 0.512 UI at 18 us, R C1
-   2.4 us), so it never came back within 0.01 UI of its mean over the 20 symbols before
-   the step, and the measurement stopped at all four runs of make supply. The step now
-   comes at 20 us and the run ends at 28 us. The window of 127 symbols after flag + 32
-   then ends before the step, so the measurement counts the bit errors from the step
-   to the run's end as well.
 
 Floating stacks in a dc sweep
    With EN high the preset's off output stacks leave ten internal nodes (xmid, xtop,
