@@ -155,13 +155,15 @@ order, each at least 64 symbols past the flag.
    * - flag known
      - LOCK is X or Z at a falling edge
    * - flag rises, flag falls
-     - the flag does not take the level that the stage expects within its limit: 600 symbols to rise, 8 to fall
+     - the flag does not take the level that the stage expects within its limit: 325 symbols to rise, 8 to fall
        after a step, and by the end of the idle line
 
 Each failed check is printed once for each stage, with the stage's name, and ``failures`` is their number. The run
 takes about 89 us of simulated time and stops with an error at 1 ms. A missing parameter file, a garbled line in it,
 or a symbol boundary that has already passed stops the run with a non-zero exit. Relock after the idle line is the
-slowest stage, at about 400 symbols, because the model lets VCTRL run far below its range during the idle line.
+slowest stage, at 215 symbols with the typical parameters: during the idle line the pump's floor clamp holds VCTRL at
+0.38 V, and the loop climbs back from there with EN high, which the preset does not help. The limit of 325 is that
+figure with half again to spare.
 ``tests/test_lockdet_tb.py`` runs the bench on copies of the detector that raise the flag after 33 symbols, that keep
 the flag up on a request, and that sample on the rising edge, and with the parameter file missing.
 
