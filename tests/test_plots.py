@@ -3,7 +3,7 @@ import unittest
 from pathlib import Path
 
 from model.loop_margin import read_figures, values_from, worst_margin
-from tools.plots import PlotError, main, margin_at_rate, tuning_curve
+from tools.plots import PlotError, main, margin_at_rate, printed_margins, tuning_curve
 
 CASES = Path(__file__).parent / "cases"
 
@@ -36,11 +36,39 @@ class MarginAtRate(unittest.TestCase):
         for rate in (8e6, 16e6):
             self.assertAlmostEqual(margin_at_rate(values, rate), worst_margin(values, rate)[0], places=6)
 
-    def test_held_beyond_the_measured_rates(self):
-        values = values_from(self.given)
-        self.assertNotAlmostEqual(margin_at_rate(values, 20e6), margin_at_rate(values, 16e6), places=1)
-        self.assertAlmostEqual(margin_at_rate(values, 20e6),
-                               worst_margin({**values, **values["16m"]}, 20e6)[0], places=6)
+    def test_current_from_the_pump_table_at_the_rate_s_own_vctrl(self):
+        # the rows below 0.95 V halved: 6.4 Mbit/s locks near 0.64 V and 16 Mbit/s near 0.99 V
+        figures = read_figures([CASES / "plots_loop_pm_tt.log"])
+        deep = {name[:-len("vctrl_v")] for name, text in figures.items()
+                if name.startswith("pump_") and name.endswith("_vctrl_v") and float(text) < 0.95}
+        halved = {**figures, **{stem + side: str(float(figures[stem + side]) / 2)
+                                for stem in deep for side in ("up_ua", "dn_ua")}}
+        measured, changed = values_from(figures), values_from(halved)
+        self.assertAlmostEqual(margin_at_rate(changed, 16e6), margin_at_rate(measured, 16e6), places=9)
+        self.assertGreater(abs(margin_at_rate(changed, 6.4e6) - margin_at_rate(measured, 6.4e6)), 1)
+
+
+class PrintedMargins(unittest.TestCase):
+    log = CASES / "plots_loop_pm_tt.log"
+
+    def test_curve_passes_through_loop_pm_s_figures(self):
+        figures = read_figures([self.log])
+        printed = printed_margins(values_from(figures), figures, self.log)
+        self.assertEqual(sorted(printed), [6.4e6, 8e6, 10e6, 12e6, 16e6, 20e6])
+        self.assertEqual(printed[6.4e6], 58.73)
+        for rate, margin in printed.items():
+            self.assertAlmostEqual(margin_at_rate(values_from(figures), rate), margin, delta=0.005)
+
+    def test_figure_off_the_curve_fails(self):
+        figures = {**read_figures([self.log]), "pm_12m_deg": "66.00"}
+        with self.assertRaises(PlotError):
+            printed_margins(values_from(figures), figures, self.log)
+
+    def test_missing_figure_fails(self):
+        figures = read_figures([self.log])
+        del figures["pm_20m_deg"]
+        with self.assertRaises(PlotError):
+            printed_margins(values_from(figures), figures, self.log)
 
 
 class Command(unittest.TestCase):

@@ -9,11 +9,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.waveform import MeasurementError, crossings, load  # noqa: E402
-from model.loop_margin import MarginError, read_figures  # noqa: E402
+from model.loop_margin import RATES, MarginError, read_figures, values_from, worst_margin  # noqa: E402
 
 CORNERS = ["tt_1v20_27C", "ss_1v08_m40C", "ff_1v32_105C"]
 STEP = re.compile(r"^step vctrl (\S+) f_mhz (\S+) td_ns (\S+)")
 SIZE = (6.4, 3.6)
+
+# the margin curve must pass this close to each margin that loop_pm printed
+MARGIN_AGREEMENT_DEG = 0.1
 
 
 class PlotError(Exception):
@@ -107,31 +110,40 @@ def plot_half_period(spec, out, plt):
 
 
 def margin_at_rate(values, rate):
-    """Worst margin over the two pump currents, with T0, td and the currents interpolated in rate between
-    the 8 and 16 Mbit/s points and held beyond them."""
-    from model.loop_margin import Loop
+    """Worst margin over the two pump currents, as loop_pm gives it: each current from the pump law at the
+    rate's own VCTRL, with T0 and td of the nearer measured point."""
+    return worst_margin(values, rate)[0]
 
-    share = min(max((rate - 8e6) / 8e6, 0.0), 1.0)
 
-    def blend(name):
-        return (1 - share) * values["8m"][name] + share * values["16m"][name]
-
-    loops = [Loop(blend("t0"), blend("td"), blend(current), values["r"], values["c1"], values["c2"] + values["load"])
-             for current in ("icp_up", "icp_dn")]
-    return min(loop.margin(1 / rate) for loop in loops)
+def printed_margins(values, figures, source):
+    """The margins that loop_pm printed, by rate, once the curve has been found to pass through them."""
+    printed = {}
+    for key, rate in RATES.items():
+        text = figures.get(f"pm_{key}_deg")
+        if text is None:
+            raise PlotError(f"{source}: no pm_{key}_deg")
+        printed[rate] = float(text)
+        drawn = margin_at_rate(values, rate)
+        if abs(drawn - printed[rate]) > MARGIN_AGREEMENT_DEG:
+            raise PlotError(f"{source}: the curve gives {drawn:.2f} deg at {rate / 1e6:g} Mbit/s, "
+                            f"loop_pm printed {printed[rate]:.2f}")
+    return printed
 
 
 def plot_margin(spec, out, plt):
-    from model.loop_margin import values_from
-
-    rates = np.linspace(6.4e6, 20e6, 28)
+    rates = np.linspace(6.4e6, 20e6, 69)
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for number, corner in enumerate(CORNERS):
         command_log = spec / "loop_pm" / corner / "command.log"
         if not command_log.exists():
             raise PlotError(f"{command_log} is missing")
-        values = values_from(read_figures([command_log]))
-        axis.plot(rates / 1e6, [margin_at_rate(values, rate) for rate in rates], marker=".", label=corner)
+        figures = read_figures([command_log])
+        values = values_from(figures)
+        printed = printed_margins(values, figures, command_log)
+        color = f"C{number}"
+        axis.plot(rates / 1e6, [margin_at_rate(values, rate) for rate in rates], color=color, label=corner)
+        axis.plot(np.array(list(printed)) / 1e6, list(printed.values()), "o", color=color, markersize=4)
+    axis.plot([], [], "o", color="0.3", markersize=4, label="printed by loop_pm")
     axis.axhline(50, color="0.5", linewidth=0.8)
     axis.set_xlabel("bit rate (Mbit/s)")
     axis.set_ylabel("phase margin (deg)")
