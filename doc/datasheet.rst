@@ -241,6 +241,141 @@ power-down state. The lock detector draws no simulated current, because it runs 
 11.1 uW at the kit's typical Liberty corner at 16 MHz in lock (OpenSTA, requests toggling twice a symbol at 2% duty,
 registers holding), 7.7 uW of it in the clock tree. Added to the receiver, this gives about 60 uW at 16 Mbit/s, tt.
 
+Charge pump
+-----------
+
+The pump's up and down currents are mirrored from one V-to-I, which forces VCTRL across Rg, an rppd resistor of
+1 um by 155 um (about 160 kOhm at tt, twice the filter's R in the same rppd width, so that it follows R over the
+corners). The current follows the depth of the ramp, Icp = (VDD - VCTRL) / Rg, with no constant term, so the loop
+gain a symbol is (T - 2 td) / (2 Rg) and grows with the period. A ceiling clamp holds VCTRL about 0.1 V under VDD,
+so a current still flows where VCTRL would otherwise sit at VDD (power-up with EN high, a line that holds UP), and a
+floor clamp holds it above the comparators' lowest input. The figures come from the pump sweeps of loop_pm with the
+circuits of commit ad841ef (schematic pump, filter and bias, extracted VCO):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.20 V 27 C
+     - ss 1.08 V -40 C
+     - ff 1.32 V 105 C
+   * - Icp at the 16 Mbit/s point, up and down (uA)
+     - 1.267, 1.281
+     - 1.050, 1.070
+     - 1.550, 1.556
+   * - Icp at the 8 Mbit/s point, up and down (uA)
+     - 2.757, 2.751
+     - 2.287, 2.295
+     - 3.355, 3.332
+   * - (VDD - VCTRL) / Icp over the window (kOhm)
+     - 161 to 165
+     - 176 to 179
+     - 147 to 150
+   * - Up against down, 6.4 to 20 Mbit/s points (%)
+     - at most 1.6
+     - at most 2.5
+     - at most 1.4
+   * - Ceiling and floor clamps (V)
+     - 1.108, 0.380
+     - 0.982, 0.439
+     - 1.233, 0.320
+   * - Current into VCTRL with no request, 16 Mbit/s point (nA)
+     - -0.34
+     - -0.06
+     - -0.54
+
+The up and down currents match within 2.6% between the 6.4 and 20 Mbit/s points at the three corners and at the
+five crossings (make crossings, same circuits). Within 80 mV of a clamp they part further: up to 7% under the
+ceiling at tt, where both are near 0.5 uA, and up to 20% at the floor at ff, where the down current leaves
+compliance near 6.5 uA. At the floor the pump, its amplifier and the floor clamp carry about 8 uA at ff.
+
+The leakage that holds VCTRL with no request was 38.9 nS at ff with the first cut of the floor clamp. It was the
+gate tunnelling of that clamp's sense device, which is now 0.3 um by 4.8 um, and loop_pm's hold figure
+(phase_hold_na, the current into VCTRL with the VCO's phase held) is 0.21 nA at tt and 18.7 nA at ff. The preset's
+hold in standby is given below with this leakage counted.
+
+Supply steps
+------------
+
+The filter returns to VDD, so VCTRL follows a slow supply change and the period follows VDD - VCTRL. A fast step
+still moves the period for a few symbols, through the comparators' delay and the ramp's start at VDD. ``make
+supply`` steps VDD by +60 and -60 mV with a 100 ns edge at 20 us, after the sampling point has settled, at
+16 Mbit/s, and runs 8 us on. The figures are the largest deviation after the step against the mean over the 20
+symbols before it, and the time until the sampling point stays within 0.01 UI of that mean (transistors, extracted
+VCO, commit 8c85791, run folders build/runs/cdr16_step_*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, corner
+     - Bit errors from the step on
+     - Period deviation (% UI)
+     - Sampling point deviation (UI)
+     - Recovery (us)
+   * - +60 mV, tt
+     - 0
+     - 4.18
+     - 0.061
+     - 0.35
+   * - -60 mV, tt
+     - 0
+     - 4.61
+     - 0.061
+     - 0.29
+   * - +60 mV, ss
+     - 0
+     - 5.19
+     - 0.081
+     - 0.54
+   * - -60 mV, ss
+     - 0
+     - 6.13
+     - 0.085
+     - 1.85
+
+A 60 mV step therefore costs at most 6.1% UI of period and 0.085 UI of sampling point, against the 0.15 UI that the
+sampling point may move, and no bits. The sampling point before the step was 0.511 UI at tt and 0.524 to 0.525 UI
+at ss.
+
+Bit rates beyond the range
+--------------------------
+
+``make rates`` runs the whole receiver at 6.4 and 20 Mbit/s at ss and ff (transistors, extracted VCO, circuits of
+commit ad841ef, run folders build/runs/cdr6m4.* and build/runs/cdr20.*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate, corner
+     - Lock (symbols)
+     - Bit errors
+     - Period spread (% UI)
+     - Sampling point at flag + 32, at the window's end (UI)
+   * - 6.4 Mbit/s, ss
+     - 44.3
+     - 0
+     - 0.068
+     - 0.505, 0.506
+   * - 6.4 Mbit/s, ff
+     - 52.3
+     - 0
+     - 0.038
+     - 0.502, 0.502
+   * - 20 Mbit/s, ss
+     - 234.8
+     - 0
+     - 0.334
+     - 0.682, 0.533
+   * - 20 Mbit/s, ff
+     - 68.7
+     - 0
+     - 0.351
+     - 0.602, 0.515
+
+At 20 Mbit/s, ss, the VCO starts near 8.7 MHz from the preset and the receiver needs 234.8 symbols, and the sampling
+point at flag + 32 lies 0.03 UI outside the 0.5 +/- 0.15 UI that holds within the specified rates. Both rates
+recover every bit.
+
 Random jitter
 -------------
 

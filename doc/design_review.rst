@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
 reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
-L4. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
-Unless a row says otherwise, a figure comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
+L4. The review of the second phase added M1 to M5. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
+Unless a row says otherwise, a figure in rows R1 to L4 comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
 c9348bb, which ended SIGNOFF PASS, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
-schematics with estimated wire loads.
+schematics with estimated wire loads. Figures in rows M1 to M5 come from the clean-clone ``.ci/run`` of commit e84e8a4
+with the same views, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +92,10 @@ schematics with estimated wire loads.
        at a rail.
      - cdr16 starts at VSS and cdr8 at VDD, and both lock and recover every bit at every corner (lock in 40.3,
        70.4 and 32.2 symbols for cdr16, 46.2, 32.2 and 56.3 for cdr8, at tt, ss and ff).
-       ``make idle`` (tt): after 20 us of idle line and 2 us of EN low the receiver locks again in 42.7
-       symbols. That run ends 40 symbols after the second flag, so its bit-error figure (120 of the 127-symbol
-       window) mostly counts symbols that it did not reach, and bit errors after an idle line are not measured.
+       ``make idle`` (tt) now runs 20 us of idle line, 50 us of EN low and the whole 127-symbol window after the
+       second flag. On the circuits of ad841ef the receiver locks again in 75.7 symbols from EN with no bit
+       errors, and the sampling point is 0.600 UI at flag + 32 and 0.512 UI at the window's end. The time the
+       bias takes to recover after the long standby is inside that lock time. Met.
    * - R9
      - The planted fault of swapped comparator inputs either stalls the VCO (no catch) or passes fmax, and a
        schematic patch never reaches the drawn VCO.
@@ -153,3 +155,46 @@ schematics with estimated wire loads.
        Co-simulation asked to step back).
      - The first 4.8 us of cdr16 at tt prints the message with 10 ps and not with 300 ps. No run of the
        ``.ci/run`` of b0f495f, of ``make mismatch`` or of ``make idle`` prints it.
+   * - M1
+     - With a pump current Imin + (VDD - VCTRL) / Rg, VCTRL at VDD (power-up with EN high, a line that holds UP)
+       leaves only Imin, and with Imin = 0 the loop never leaves VDD. A floor current costs margin at 16 Mbit/s,
+       ss.
+     - hang at power-up, pm_16m
+     - Imin = 0 and a ceiling clamp about 0.1 V under VDD, off down to VDD - 0.14 V; Rg for about 1.3 uA at
+       16 Mbit/s, tt.
+     - cp_ceiling (row cp_ceiling_current, every corner): 0.539, 0.533 and 0.523 uA at tt, ss and ff with UP held from VCTRL at VDD. The fault
+       cp_no_ceiling leaves the clamp out and is caught by that row. cdr16_pwrup (row power_up_en_high at tt in
+       CI, ss and ff run once outside it on the circuits of ad841ef): lock in 150.9, 172.9 and 135.9
+       symbols, no bit errors. loop_pm from 6.4 to 20 Mbit/s at every corner and crossing: at least 59.29
+       degrees at 8 and 16 Mbit/s and 51.07 over the range (Loop phase margin). Met.
+   * - M2
+     - A preset burst timed from EN's falling edge never fires at power-up with EN low, nor in a deck that starts
+       from an operating point, so a filter at a rail would be pulled back by the hold alone.
+     - lock_16m, the 2 us minimum EN-low time
+     - A class-AB follower with a dead band, whose output current grows with its error, on a reference that stays
+       biased while EN is high; no timer.
+     - preset (row preset_settle, every corner): 1.20, 1.22 and 1.27 us at most at tt, ss and ff from the floor, the 16 Mbit/s point and
+       the ceiling after EN falls, and from either rail with EN low. standby (rows standby_current and
+       standby_hold, every corner, a supply ramp with EN low): 5.22, 5.24 and 5.87 uA and 3.0, 3.6 and 6.7 mV. cdr16 starts from VSS
+       and cdr8 from VDD at every corner, and lock within the limit. Met.
+   * - M3
+     - The lock-time target would be judged at trim code 8, where the new pump is slower at ss, and no lock bench
+       uses the trim.
+     - lock target at ss
+     - A command bench that trims as a tester would and then runs the receiver; the locked rows stay at code 8.
+     - Not built. The trim is the next step of the second phase. cdr16 at ss locks in 144.3 symbols at code
+       8 on the new pump (70.4 with the fixed pump of 7b99f6e). Open.
+   * - M4
+     - Sixteen steps of 3% span only the nominal corners, a code chosen where it is judged hides the drift after
+       a one-point trim, and the preset sink without a cascode moves Ipre by about 8% over the supply range.
+     - trim target at crossings
+     - Steps of about 4.5% (x0.64 to x1.32), a cascoded preset sink, the code chosen at 1.2 V and 27 C.
+     - The trim is not built. The preset's sink units are cascoded (Design failures, Preset sink cascode). Open.
+   * - M5
+     - The PFD and sampler, now the project's own transistor netlists with their dead-zone fixes, would be placed
+       as kit flip-flops, and drawing splits fingers while cdr8 is over its run-time budget.
+     - drawn receiver, run time
+     - The PFD and sampler are drawn from their own netlists, each block with no more transistor instances than
+       its schematic, and run time measured before and after each swap.
+     - Not built: only the VCO is drawn. The receiver's transient now holds 306 PSP transistors (318 with the bench's loads) against 276 (288)
+       before the pump and standby changes (README, Run time). Open.

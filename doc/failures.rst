@@ -402,6 +402,14 @@ Supply step in the settling tail
    then ends before the step, so the measurement counts the bit errors from the step
    to the run's end as well.
 
+Model started on EN, not on the run enable
+   After the run enable was added, model_lock at ff_1v32_105C gave 32.2 symbols against
+   the transistors' 43.2, 25.4% apart against the row's 25%, in the clean-clone run of
+   e84e8a4. The model started its VCO and PFD on EN, about 2 symbols before the circuit,
+   which sets the first phase error differently. params.py now reads ENR's delay from
+   the VCO deck (enr_delay_ns), and the model starts its VCO, PFD and lock detector
+   that long after EN: model_lock then gave 9.6, 10.4 and 20.8% at tt, ss and ff.
+
 Preset and standby
 ------------------
 

@@ -21,7 +21,7 @@ the drawn layout. Its command, ``python3 model/loop_pm.py``, first runs ``model/
 loop's parameters at the corner and writes them to ``params.txt`` in the run folder. It then evaluates the loop at
 each rate with that rate's own T0, td and pump currents, and with R, C1 and C2 as seen at VCTRL.
 
-Besides the parameters, the bench prints for each rate (``8m``, ``16m``):
+Besides the parameters, the bench prints for each rate (``6m4``, ``8m``, ``10m``, ``12m``, ``16m``, ``20m``):
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,8 @@ Besides the parameters, the bench prints for each rate (``8m``, ``16m``):
    * - pm_ct_RATE_deg
      - continuous-time margin, for comparison
 
-tau_p_ns, r_c1_us and c2_total_pf follow. The bench exits with an error when a simulation stops or reports an
+pm_min_deg and pm_min_rate_mbps give the lowest of the six margins and its rate, which the project's row pm_min
+holds to at least 50 degrees. tau_p_ns, r_c1_us and c2_total_pf follow. The bench exits with an error when a simulation stops or reports an
 error, when a waveform or a figure is missing or garbled, or when the loop gain has no crossover.
 
 Parameter runs
@@ -66,7 +67,7 @@ it runs them afresh, and nothing is kept between benches.
      - vctrl_16m_v, vctrl_8m_v, t0_16m_ns_per_v, td_16m_ns, t0_8m_ns_per_v, td_8m_ns
    * - params_load
      - bias, pump, filter and extracted VCO with the top level's wires on VCTRL and VFILT
-     - icp_up_16m_ua, icp_dn_16m_ua, icp_up_8m_ua, icp_dn_8m_ua, r_kohm, c1_pf, c2_pf, vpreset_v
+     - the pump's table against VCTRL, ceiling_v, floor_v, idle_16m_na, r_kohm, c1_pf, c2_pf, vpreset_v
    * - params_pfd
      - PFD fed through kit buffers (sg13g2_buf_2), loaded by the pump and filter
      - pfd_reset_ns
@@ -80,8 +81,11 @@ each rate gives that rate's T0 and td, and the VCTRL at which the line gives 62.
 that point lies more than half the levels' spacing outside them.
 
 The load deck holds the VCO as ``vctrl_load`` does (VCTRL, both ramps and the latch output set at dc through
-1 GH and free in ac), at vctrl_16m_v and then vctrl_8m_v. At each level the pump's up and down currents are the
-changes of the dc current into VCTRL when UP or DN is held high, against neither. An ac run in four held states
+1 GH and free in ac), at vctrl_16m_v and then vctrl_8m_v. Three dc sweeps of VCTRL on a 20 mV grid that ends at VDD, with neither
+request, with UP held and with DN held, give the pump's up and down currents as the changes against the idle
+current, the clamps as the levels where a held request's net current is zero, and the idle current with the
+leakage. The rows of the table from below the floor to above the ceiling go into params.txt, and the margin at a
+rate takes the current at that rate's own VCTRL from them. An ac run in four held states
 (ramp A half-way down, ramp A at VCTRL with the latch turned) gives the admittance at VCTRL. A second copy of the
 filter with nothing attached gives the filter's own values. ``model/loop_margin.py filter`` fits
 Y = G + s C2 + s C1 / (1 + s R C1) to each and reports the state with the most capacitance on VCTRL, so c2_pf
@@ -120,9 +124,11 @@ about 2.5 minutes a corner including signoff's extraction of the VCO.
 Measured parameters
 -------------------
 
-The figures come from ``signoff sim CONFIG loop_pm --corner CORNER --samples 0`` with a configuration that includes
-``signoff/nutrec.toml`` and adds the loop_pm bench, on the working tree based on commit 345062b (run folders
-build/ha/pm_tt, pm_ss and pm_ff). The clean-clone ``.ci/run`` of commit c9348bb gave the same figures.
+The pump's current follows the depth of the ramp, Icp = (VDD - VCTRL) / Rg (datasheet, Charge pump), so the loop
+gain a symbol is (T - 2 td) / (2 Rg) and grows with the period instead of with the VCO's gain. The figures come from
+``signoff sim signoff/nutrec.toml loop_pm --corner CORNER --samples 0`` on the tree of commit ad841ef (run folders
+/work/runs/lead2/pm_CORNER, outside the repository). They are model figures, with parameters from the extracted
+VCO and the schematic bias, pump, PFD and filter.
 
 .. list-table::
    :header-rows: 1
@@ -131,109 +137,186 @@ build/ha/pm_tt, pm_ss and pm_ff). The clean-clone ``.ci/run`` of commit c9348bb 
      - tt_1v20_27C
      - ss_1v08_m40C
      - ff_1v32_105C
-   * - vctrl_16m_v (V)
-     - 0.9920
-     - 0.8910
-     - 1.0881
-   * - vctrl_8m_v (V)
-     - 0.7550
-     - 0.6757
-     - 0.8260
-   * - t0_16m_ns_per_v
-     - 263.35
-     - 289.58
-     - 239.35
-   * - td_16m_ns
-     - 3.865
-     - 3.880
-     - 3.496
-   * - t0_8m_ns_per_v
-     - 264.25
-     - 292.24
-     - 238.30
-   * - td_8m_ns
-     - 3.698
-     - 3.424
-     - 3.635
+   * - vctrl_16m_v, vctrl_8m_v (V)
+     - 0.9920, 0.7549
+     - 0.8909, 0.6756
+     - 1.0881, 0.8260
+   * - t0_16m_ns_per_v, t0_8m_ns_per_v
+     - 263.35, 264.24
+     - 289.55, 292.26
+     - 239.36, 238.35
+   * - td_16m_ns, td_8m_ns
+     - 3.863, 3.700
+     - 3.880, 3.412
+     - 3.497, 3.629
    * - icp_up_16m_ua, icp_dn_16m_ua
-     - 2.013, 2.029
-     - 1.832, 1.864
-     - 2.189, 2.185
+     - 1.267, 1.281
+     - 1.050, 1.070
+     - 1.550, 1.556
    * - icp_up_8m_ua, icp_dn_8m_ua
-     - 2.053, 2.027
-     - 1.877, 1.862
-     - 2.223, 2.181
-   * - r_kohm
-     - 80.24
-     - 87.41
-     - 73.36
-   * - c1_pf
-     - 30.10
-     - 33.09
-     - 27.11
+     - 2.757, 2.751
+     - 2.287, 2.295
+     - 3.355, 3.332
+   * - ceiling_v, floor_v (V)
+     - 1.108, 0.380
+     - 0.982, 0.439
+     - 1.233, 0.320
+   * - idle_16m_na
+     - -0.34
+     - -0.06
+     - -0.54
+   * - r_kohm, c1_pf
+     - 80.43, 30.12
+     - 87.64, 33.11
+     - 73.54, 27.12
    * - c2_pf (with load)
-     - 0.839
-     - 0.901
-     - 0.777
-   * - C2 of the filter alone (pF)
-     - 0.674
-     - 0.739
-     - 0.610
-   * - load on VCTRL (pF)
-     - 0.165
-     - 0.162
-     - 0.168
+     - 0.834
+     - 0.899
+     - 0.770
    * - vpreset_v
-     - 0.898
-     - 0.730
+     - 0.896
+     - 0.711
      - 1.059
    * - pfd_reset_ns
-     - 0.637
-     - 0.875
-     - 0.555
+     - 0.635
+     - 0.870
+     - 0.554
 
-The filter fits missed the admittance by at most 1.2% (ff). The held states differ by at most 0.003 pF. The load
-on VCTRL is about 15 fF more than the 0.15 pF that vctrl_load gives with the VCO schematic, which is the
-extracted VCO's wiring on VCTRL.
+The pump gives 1.27 uA at the 16 Mbit/s point at tt, as planned, and about 2.2 times that at 8 Mbit/s, where the
+ramp is twice as deep. The up and down currents differ by at most 1.9% at these points (ss, 16 Mbit/s). The load on
+VCTRL is 0.16 pF, which now holds the V-to-I's input.
 
 Margins
 -------
+
+Margins in degrees, the lower of the up and the down current at each rate, from the runs above:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - pm_8m (deg)
-     - pm_16m (deg)
-     - Continuous time, 8 and 16 Mbit/s (deg)
-     - Crossover, 8 and 16 Mbit/s (MHz)
+     - 6.4
+     - 8
+     - 10
+     - 12
+     - 16
+     - 20 Mbit/s
+     - pm_min
    * - tt_1v20_27C
-     - 62.11
-     - 56.46
-     - 71.26, 56.44
-     - 0.292, 1.283
+     - 58.73
+     - 63.80
+     - 65.82
+     - 65.86
+     - 63.92
+     - 61.41
+     - 58.73
    * - ss_1v08_m40C
-     - 65.55
-     - 51.83
-     - 70.60, 51.82
-     - 0.333, 1.372
+     - 62.85
+     - 65.58
+     - 65.86
+     - 64.93
+     - 61.92
+     - 58.90
+     - 58.90
    * - ff_1v32_105C
-     - 55.36
-     - 60.83
-     - 70.59, 61.08
-     - 0.255, 1.155
+     - 52.14
+     - 59.98
+     - 64.32
+     - 65.70
+     - 65.24
+     - 63.43
+     - 52.14
 
-Both rows are met at every corner. The worst case is 16 Mbit/s at ss with 1.83 degrees to spare, where T0 and
-tau_p are largest and the crossover lies closest to the filter's pole. At 8 Mbit/s the worst case is ff, where
-R C1 is shortest (1.99 us) and the crossover lies closest to the zero. These agree within 0.5 degrees with the
-52.0 and 54.9 degrees that the model gave before from vco_tune's window fit and vctrl_load with the VCO schematic.
+With the fixed 2 uA pump of commit 7b99f6e (the same bench in its clean-clone ``.ci/run``) pm_8m and pm_16m were
+62.11 and 56.46 at tt, 65.55 and 51.83 at ss and 55.36 and 60.83 at ff. The margin at 16 Mbit/s, ss, rises from
+51.83 to 61.92 degrees, and every corner holds at least 59.98 degrees at 8 and 16 Mbit/s. The lowest margins now lie
+at the ends of the range: 6.4 Mbit/s at ff, where R C1 is shortest and the crossover lies closest to the zero, and
+20 Mbit/s at ss. The crossover at 16 Mbit/s lies at 0.85 to 0.86 MHz at every corner (0.34 rad a symbol), against 1.16 to 1.37
+MHz with the fixed pump.
+
+.. image:: plot_margin.png
+
+Crossing corners
+----------------
+
+``make crossings`` runs loop_pm at the five crossings of supply, temperature and passives (Crossing corners). The
+runs below were made one at a time with the command of that target, ``signoff sim benches/crossings.toml loop_pm
+--corner CORNER --samples 0``, with the circuits of commit ad841ef (run folders
+build/crossings/loop_pm.CORNER). The last two columns are the figures of commit 7b99f6e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 6.4
+     - 8
+     - 10
+     - 12
+     - 16
+     - 20 Mbit/s
+     - pm_8m, pm_16m at 7b99f6e
+   * - ss_1v32_m40C
+     - 62.89
+     - 65.63
+     - 65.93
+     - 65.00
+     - 62.01
+     - 59.02
+     - 65.6 to 65.9, 51.99
+   * - ss_1v08_105C
+     - 63.39
+     - 65.80
+     - 65.90
+     - 64.84
+     - 61.79
+     - 58.82
+     - 65.6 to 65.9, 48.69
+   * - ff_1v08_105C
+     - 52.02
+     - 59.88
+     - 64.22
+     - 65.60
+     - 65.09
+     - 63.20
+     - 55.24, 60.72
+   * - ss_1v08_m40C_bcs
+     - 51.07
+     - 59.29
+     - 63.99
+     - 65.68
+     - 65.44
+     - 63.76
+     - 52.04, 63.46
+   * - ff_1v32_105C_wcs
+     - 63.48
+     - 65.85
+     - 65.95
+     - 64.91
+     - 61.94
+     - 59.06
+     - 65.6 to 65.9, 47.80
+
+The two crossings that missed 50 degrees at 16 Mbit/s with the fixed pump (ss_1v08_105C and ff_1v32_105C_wcs) now
+give 61.8 and 61.9. The design target of at least 58 degrees at 8 and 16 Mbit/s holds at every corner and crossing
+run, the lowest being 59.29 at 8 Mbit/s, ss_1v08_m40C_bcs. Below it lie only the 6.4 Mbit/s figures at ff,
+ff_1v08_105C and ss_1v08_m40C_bcs (52.14, 52.02 and 51.07), outside the specified rates and above the row's 50.
+
+Mismatch
+--------
+
+``make mismatch-margin`` runs loop_pm with five fixed-seed mismatch samples at tt and ss. At tt, on the pump of
+commit d379dcd with the earlier preset, it gave pm_8m of 63.60 to 63.97, pm_16m of 63.17 to 64.50 and pm_min of
+58.37 to 59.03 degrees (model, parameters from the extracted VCO and schematic pump and filter with mismatch). The
+ss samples and the tt samples on the present preset have not been run; the preset does not enter the loop while EN
+is high.
 
 Filter pole and zero
 --------------------
 
 The filter's zero is at 1/(2 pi R C1) and its pole at 1/(2 pi tau_p), with tau_p = R C1 C2 / (C1 + C2). The values
-below use R, C1 and C2 as the loop sees them (C2 with its load) from the runs above. The filter alone puts the
-pole 22 to 27% higher.
+below use R, C1 and C2 as the loop sees them (C2 with its load) from loop_pm runs of commit 345062b, with the fixed
+pump. The present runs give R C1 of 2.423, 2.902 and 1.994 us and C2 with its load of 0.834, 0.899 and 0.770 pF,
+within 0.7% of these. The filter alone puts the pole 22 to 27% higher.
 
 .. list-table::
    :header-rows: 1
@@ -272,35 +355,45 @@ cap_cmim go to their wcs and bcs corners together, so both move the same way and
 38. The pole moves a little less because the transistor load in C2 does not follow the capacitor corner. The filter holds 20,404 um2 of cap_cmim: C1 is 20 units
 of 31.6 um square (19,971 um2) and C2 one of 20.8 um square (433 um2).
 
-Margin against gain spread
---------------------------
+Margin against wiring on VCTRL
+------------------------------
 
-The margin is thin at 16 Mbit/s, ss. The Loop class of ``model/loop_margin.py`` was evaluated in Python on the
-params.txt of each run with the pump currents scaled, and with 0.1 pF added to C2 for wiring that a drawn filter
-may add. This was not kept as a command.
+A drawn filter and pump may add wiring to C2. ``python3 model/loop_margin.py margin --figures PARAMS --load-pf
+0.1`` on the params.txt of each run above gives, with 0.1 pF more on VCTRL:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Icp x 0.8, 8 and 16 Mbit/s (deg)
-     - Icp x 1.25 (deg)
-     - C2 + 0.1 pF (deg)
+     - pm_8m, pm_16m (deg)
+     - pm_min (deg), at
    * - tt_1v20_27C
-     - 59.89, 60.40
-     - 63.49, 52.00
-     - 62.62, 54.27
+     - 63.73, 62.07
+     - 59.33, 20 Mbit/s
    * - ss_1v08_m40C
-     - 64.64, 56.23
-     - 65.50, 47.16
-     - 65.28, 49.74
+     - 64.93, 60.01
+     - 56.85, 20 Mbit/s
    * - ff_1v32_105C
-     - 52.09, 63.89
-     - 58.11, 57.01
-     - 56.93, 58.71
+     - 60.80, 63.55
+     - 54.39, 6.4 Mbit/s
+   * - ss_1v08_m40C_bcs
+     - 60.25, 63.79
+     - 53.48, 6.4 Mbit/s
+   * - ff_1v32_105C_wcs
+     - 65.11, 60.03
+     - 57.03, 20 Mbit/s
+   * - ss_1v08_105C
+     - 65.07, 59.88
+     - 56.77, 20 Mbit/s
+   * - ff_1v08_105C
+     - 60.70, 63.38
+     - 54.28, 6.4 Mbit/s
+   * - ss_1v32_m40C
+     - 64.99, 60.10
+     - 56.97, 20 Mbit/s
 
-A gain 1.25 times the measured one, or 0.1 pF more on VCTRL, takes 16 Mbit/s at ss below 50 degrees. A loop gain
-that follows the rate is the remedy that the architecture names, and it is a change of the architecture.
+The extra capacitance costs about 2 degrees at 16 Mbit/s and gains about 2 at 6.4 Mbit/s, and every figure stays
+above 53 degrees. With the fixed pump the same 0.1 pF took 16 Mbit/s at ss to 49.74 degrees.
 
 Choice of the filter
 --------------------
@@ -336,7 +429,8 @@ copy of the project, loop_pm gives:
      - 40.56
      - 25.70
 
-so pm_16m catches it at every corner.
+so pm_16m catches it at every corner. These figures were taken with the fixed pump of commit c9348bb. On the
+present pump the faults check of ``signoff run`` applies the patch again and judges it by pm_16m.
 
 Use by hand
 -----------
@@ -359,5 +453,5 @@ loop_pm does not use it.
 What was not run
 ----------------
 
-The crossing corners and mismatch were not run through loop_pm. The margins have not yet been compared with the
-overshoot of a phase step in the real-number model.
+The margins have not been compared with the overshoot of a phase step in the real-number model. The ``Choice of
+the filter`` search was made with the fixed pump, and the filter was kept when the pump changed.

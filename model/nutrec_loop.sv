@@ -13,7 +13,7 @@ module nutrec_loop (
   localparam real PS = 1e-12;
 
   // parameters in SI units, from +params=FILE
-  real vdd, vpreset;
+  real vdd, vpreset, enr_delay;
   real x_16m, t0_16m, td_16m;
   real x_8m, t0_8m, td_8m;
   real r, c1, c2;
@@ -107,6 +107,7 @@ module nutrec_loop (
     c1 = field("c1_pf", 1e-12, 0);
     c2 = field("c2_pf", 1e-12, 0);
     pfd_reset = field("pfd_reset_ns", 1e-9, 0);
+    enr_delay = found("enr_delay_ns") ? field("enr_delay_ns", 1e-9, 1) : 0.0;
     if (x_8m <= x_16m) $fatal(1, "nutrec_loop: VCTRL at 8 MHz must lie below VCTRL at 16 MHz");
 
     for (int k = 1; found($sformatf("pump_%0d_vctrl_v", k)); k++) begin
@@ -483,13 +484,28 @@ module nutrec_loop (
     return high;
   endfunction
 
-  // EN low holds both capacitors at VDD and the latch with CK low, and ramp B runs first
+  // run enable
+  // The bias raises ENR enr_delay after EN, once VBN has recovered from standby, and the VCO,
+  // the PFD and the lock detector start on it. A shorter EN pulse never raises it.
+  logic run = 1'b0;
+
+  always @(posedge en) begin : wake
+    #(enr_delay / PS);
+    run = en;
+  end
+
+  always @(negedge en) begin
+    disable wake;
+    run = 1'b0;
+  end
+
+  // ENR low holds both capacitors at VDD and the latch with CK low, and ramp B runs first
   initial begin
     rclk = 1'b0;
     wait (ready);
     forever begin
       rclk = 1'b0;
-      wait (en);
+      wait (run);
       t_ramp = now();
       forever begin
         // Yield once so that a pump change made at this instant by the PFD is seen before the
@@ -499,19 +515,19 @@ module nutrec_loop (
         t_cross = crossing(now() > t_ramp ? now() : t_ramp);
         fork
           #((t_cross - now()) / PS);
-          @(up or dn or negedge en);
+          @(up or dn or negedge run);
         join_any
         disable fork;
-        if (!en) break;
+        if (!run) break;
         if (now() < t_cross - 0.5 * PS || pump != {up, dn}) continue;
 
         t_edge = t_cross + delay(vdd - vctrl_at(t_cross));
         fork
           #((t_edge - now()) / PS);
-          @(negedge en);
+          @(negedge run);
         join_any
         disable fork;
-        if (!en) break;
+        if (!run) break;
         advance();
         rclk = !rclk;
         t_ramp = t_edge;
@@ -526,13 +542,13 @@ module nutrec_loop (
   end
 
   always @(posedge din)
-    if (en && ready && !(up && dn)) begin
+    if (run && ready && !(up && dn)) begin
       advance();
       up = 1'b1;
     end
 
   always @(posedge rclk)
-    if (en && ready && !(up && dn)) begin
+    if (run && ready && !(up && dn)) begin
       advance();
       dn = 1'b1;
     end
@@ -559,7 +575,7 @@ module nutrec_loop (
 
   nutrec_lockdet lockdet (
       .clk (rclk),
-      .en  (en),
+      .en  (run),
       .up  (up),
       .dn  (dn),
       .lock(lock)

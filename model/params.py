@@ -60,6 +60,7 @@ NAMES = [
     "shunt_ns", "idle_16m_na",
     "vpreset_v",
     "pfd_reset_ns",
+    "enr_delay_ns",
 ]
 
 # leakage may take either sign
@@ -169,6 +170,18 @@ def vco_figures(time, clock, vdd):
         figures[f"t0_{key}_ns_per_v"] = t0 * 1e9
         figures[f"td_{key}_ns"] = td * 1e9
     return figures
+
+
+def enable_figures(time, enable, run, vdd):
+    """Delay from EN's first rise to the bias's run enable ENR, both at VDD / 2."""
+    rises = crossings(time, enable, vdd / 2)
+    if not len(rises):
+        raise ParamsError("EN does not rise in the VCO run")
+    runs = crossings(time, run, vdd / 2)
+    runs = runs[runs > rises[0]]
+    if not len(runs):
+        raise ParamsError("ENR does not rise after EN in the VCO run")
+    return {"enr_delay_ns": (runs[0] - rises[0]) * 1e9}
 
 
 # pump
@@ -359,10 +372,12 @@ def measure(folder, header, netlist, vdd):
     # VCO at four levels
     levels = LEVELS["16m"] + LEVELS["8m"]
     starts, stop = level_plan(levels)
-    simulate("vco", folder, outputs=["vco_ck.txt"], header=header, netlist=netlist,
+    simulate("vco", folder, outputs=["vco_ck.txt", "enr.txt"], header=header, netlist=netlist,
              steps=step_source(levels, starts), stop=f"{stop:.6g}")
     time, (clock,) = read_waveform(Path(folder) / "vco_ck.txt", 1)
     vco = vco_figures(time, clock, vdd)
+    time, (enable, run) = read_waveform(Path(folder) / "enr.txt", 2)
+    vco.update(enable_figures(time, enable, run, vdd))
     print_figures(vco)
     report.update(vco)
 

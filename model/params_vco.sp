@@ -25,10 +25,11 @@ Xckbload ckbload ckb vdd 0 sg13g2_buf_2
 Cckb ckb 0 20f
 
 .control
-save v(ck)
+save v(ck) v(en) v(enr)
 tran 0.1n %{stop}
 rusage traniter tranpoints
 wrdata vco_ck.txt v(ck)
+wrdata enr.txt v(en) v(enr)
 .endc
 
 .end

@@ -54,7 +54,8 @@ def read_params(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise ModelError(f"{path} line {number} is garbled: {line}") from None
-    missing = [name for name in NAMES if name not in values]
+    # files written before the bias had a run enable lack its delay, and the model then starts on EN
+    missing = [name for name in NAMES if name not in values and name != "enr_delay_ns"]
     if missing:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
     try:

@@ -279,7 +279,7 @@ class Parameters(Model, unittest.TestCase):
         values = run_model.read_params(TYPICAL)
         self.assertEqual(values["c1_pf"], 30.1021)
         rows = [name for name in values if name.startswith("pump_")]
-        self.assertEqual(len(values), len(run_model.NAMES) + len(rows))
+        self.assertEqual(len(values), len(run_model.NAMES) - 1 + len(rows))  # no run enable delay in this file
         self.assertEqual(len(rows) % 3, 0)
         self.assertGreater(len(rows), 3 * 10)
 

@@ -148,6 +148,31 @@ def pulses(up_edges, down_edges, stop=100e-9):
     return time, wave(up_edges), wave(down_edges)
 
 
+class RunEnable(unittest.TestCase):
+    def levels(self, en_rise, enr_rise):
+        time = np.linspace(0, 400e-9, 4001)
+        step = lambda at: 1.2 * np.clip((time - at) / 2e-9, 0, 1)
+        return time, step(en_rise), step(enr_rise)
+
+    def test_known_delay(self):
+        figures = params.enable_figures(*self.levels(20e-9, 150e-9), 1.2)
+        self.assertAlmostEqual(figures["enr_delay_ns"], 130.0, delta=0.01)
+
+    def test_en_that_never_rises_fails(self):
+        time, enable, run = self.levels(20e-9, 150e-9)
+        with self.assertRaises(ParamsError):
+            params.enable_figures(time, run * 0, enable, 1.2)
+
+    def test_run_enable_that_never_rises_fails(self):
+        time, enable, run = self.levels(20e-9, 150e-9)
+        with self.assertRaises(ParamsError):
+            params.enable_figures(time, enable, run * 0, 1.2)
+
+    def test_run_enable_before_en_fails(self):
+        with self.assertRaises(ParamsError):
+            params.enable_figures(*self.levels(150e-9, 20e-9), 1.2)
+
+
 class PfdReset(unittest.TestCase):
     def test_known_overlap_in_both_orders(self):
         early = [(10e-9, 10.7e-9), (30e-9, 30.7e-9), (50e-9, 50.7e-9)]

@@ -8,7 +8,10 @@ clock, the bits and a lock flag with no crystal, from 8 to 16 Mbit/s, 1.08 to 1.
 A charge-pump PLL locks a relaxation oscillator to the rising edges of the line. The recovered clock RCLK rises at each
 symbol boundary and falls at mid-symbol, where a negative-edge flip-flop samples the line. The oscillator discharges
 one of two MIM capacitors from VDD with a switched current until it reaches the control voltage, so its period is
-linear in VDD - VCTRL. The loop filter returns to VDD for the same reason, so a supply step leaves the period unchanged.
+linear in VDD - VCTRL. The loop filter returns to VDD for the same reason, so VCTRL follows a slow supply change; a
+60 mV step in 100 ns moves the period by at most 6.1% UI for a few symbols (doc/datasheet.rst, Supply steps). The
+pump's current follows the depth of the ramp, Icp = (VDD - VCTRL) / Rg, so the loop's gain a symbol grows with the
+period and the phase margin holds from 6.4 to 20 Mbit/s.
 
 ```
               +--------+ UP/UPB  +------+          +-----------------+
@@ -30,7 +33,7 @@ linear in VDD - VCTRL. The loop filter returns to VDD for the same reason, so a 
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | DIN | input | clock-edge-modulated line, through the host's 1 kOhm |
-| EN | input | low for at least 2 us presets the loop filter; high runs the loop |
+| EN | input | low for at least 2 us presets the loop filter and puts the receiver in standby (everything off but the IBIAS diode, the preset and its reference, DIN gated); high runs the loop |
 | IBIAS | input | 5 uA into the pin from the supply |
 | RCLK | output | recovered clock, rising at each symbol boundary |
 | RDATA | output | recovered bit, taken at the falling edge of RCLK; bit k is valid at the rising edge that ends symbol k+1 |
@@ -123,8 +126,9 @@ On a fresh machine with the tools below, from a clone:
     .ci/run           # installs the Python packages, builds, runs the tests and the sign-off (make check)
 
 `make test` runs the measurement and model tests alone, and `make layout` writes the VCO's GDS. The targets below
-are kept out of CI for their run time. doc/ records the crossing, mismatch and idle-line runs on the present cells;
-`make blocks` and `make rails` were not run whole on them.
+are kept out of CI for their run time. doc/ records the idle-line, rate, supply-step and margin runs (crossings and
+mismatch) on the present cells; `make blocks`, `make rails`, `make mismatch` and the crossings of the benches other
+than loop_pm were last run on the cells of commit c9348bb.
 
 | Target | Runs |
 |---|---|
@@ -132,7 +136,10 @@ are kept out of CI for their run time. doc/ records the crossing, mismatch and i
 | make crossings | each block's shortest bench at five crossings of supply, temperature and passives (Crossing corners) |
 | make mismatch | cdr16 at tt with five mismatch samples |
 | make rails | cdr16 started from each rail at tt and ss |
-| make idle | a lock after 20 us of idle line and 2 us of EN low |
+| make idle | a lock after 20 us of idle line and 50 us of EN low, with its whole 127-symbol window |
+| make rates | the whole receiver at 6.4 and 20 Mbit/s at ss and ff |
+| make supply | VDD stepped by +60 and -60 mV at 16 Mbit/s after lock, at tt and ss |
+| make mismatch-margin | loop_pm with five mismatch samples at tt and ss |
 | make prbs | the real-number model with PRBS15 at 8 and 16 Mbit/s at each corner (Real-number model) |
 | make sweep | the real-number model from 6.4 to 20 Mbit/s at each corner |
 | make datasheet | the comparator's noise, the sink's headroom and the ramp-driven comparator at the three corners |
