@@ -41,37 +41,43 @@ period and the phase margin holds from 6.4 to 20 Mbit/s.
 
 ## Results
 
-The figures come from one `.ci/run` (`make check`) of commit c9348bb on a clean clone with an empty HOME, on eight
-cores, read from its report and run folders. `signoff run signoff/nutrec.toml` ended SIGNOFF PASS. The VCO is
-simulated from its extracted layout, and every other block from its schematic with estimated wire loads. signoff
-labels the transistor rows 'on the schematic', because each bench also holds schematic cells beside the drawn VCO.
-The phase margins come from the per-symbol model with its parameters from block runs at the same corner
-(Loop phase margin), and model_lock_agree compares the real-number model with a transistor run to the flag
-(Real-number model). CI prints its own table on every landing.
+The figures come from one `.ci/run` (`make check`) of commit e84e8a4 on a clean clone with an empty HOME, on eight
+cores, read from its report and run folders. The VCO is simulated from its extracted layout, and every other block
+from its schematic with estimated wire loads. That run met every row but model_lock_agree at ff (25.41% against 25),
+which the model's run enable fixed in the next commit (model_lock by `signoff sim` at each corner: 9.59, 10.41 and
+20.76%); the circuits have not changed since. The phase margins come from the per-symbol model with its parameters
+from block runs at the same corner (Loop phase margin).
 
 | Row | Limit | tt 1.20 V 27 C | ss 1.08 V -40 C | ff 1.32 V 105 C | Status |
 |---|---|---|---|---|---|
 | ber_8m (bits) | 0 | 0 | 0 | 0 | met |
 | ber_16m (bits) | 0 | 0 | 0 | 0 | met |
-| lock_16m (symbols) | at most 250 | 40.3 | 70.4 | 32.2 | met |
-| period_pp_16m (% UI) | at most 8 | 0.349 | 0.313 | 0.210 | met |
-| power_16m (uW) | at most 80 | 49.2 | | | met |
+| lock_16m (symbols) | at most 250 | 73.3 | 144.3 | 43.2 | met |
+| period_pp_16m (% UI) | at most 8 | 0.326 | 0.317 | 0.161 | met |
+| power_16m (uW) | at most 80 | 51.2 | | | met |
 | function_tt (bits) | 0 | 0 | | | met |
-| vco_fmin (MHz) | at most 6.4 | 4.55 | 5.04 | 4.15 | met |
-| vco_fmax (MHz) | at least 20 | 29.9 | 33.0 | 33.1 | met |
-| vco_half_period (% of period, mean +/- 3 sigma of 30) | -10 to 10 | -4.53 to 5.07 | | | met |
-| cp_amp_pm (deg, schematic) | at least 60 | 73.3 | 78.6 | 67.7 | met |
+| pm_8m (deg, model) | at least 50 | 63.80 | 65.58 | 59.98 | met |
+| pm_16m (deg, model) | at least 50 | 63.92 | 61.92 | 65.24 | met |
+| pm_min (deg, model, own row, 6.4 to 20 Mbit/s) | at least 50 | 58.73 | 58.90 | 52.14 | met |
+| model_lock_agree (%, model against transistors) | at most 25 | 9.59 | 10.41 | 20.76 | met after the fix above |
+| cp_amp_pm (deg, schematic) | at least 60 | 68.2 | 68.8 | 68.2 | met |
+| cp_ceiling_current (uA, own row) | at least 0.3 | 0.539 | 0.533 | 0.523 | met |
+| standby_current (uA, own row, IBIAS included) | at most 6 | 5.22 | 5.24 | 5.87 | met |
+| standby_hold (mV, own row) | at most 10 | 3.0 | 3.6 | 6.7 | met |
+| preset_settle (us, own row) | at most 1.5 | 1.20 | 1.22 | 1.27 | met |
+| enable_first_period (%, own row) | at most 10 | 2.71 | 1.09 | 0.33 | met |
 | power_up_en_high (bits, own row) | 0 | 0 | | | met |
-| vco_runs_8us (periods, own row) | at least 60 | 86 | 79 | 95 | met |
 | ber_20m_tt (bits, stretch) | 0 | 0 | | | met |
-| power_16m_stretch (uW, stretch) | at most 40 | 49.2 | | | missed |
-| pm_8m (deg, model) | at least 50 | 62.11 | 65.55 | 55.36 | met |
-| pm_16m (deg, model) | at least 50 | 56.46 | 51.83 | 60.83 | met |
-| model_lock_agree (%, model against transistors) | at most 25 | 7.37 | 4.22 | 0.03 | met |
-| lockdet_bench (failures, Icarus) | 0 | 0 | | | met |
-| lockdet_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
-| lockdet_setup_slack, lockdet_hold_slack (ns, routed) | at least 0 | 0.718, 0.139 | | | met |
-| lockdet_route (violations, routed) | 0 | 0 | | | met |
+| power_16m_stretch (uW, stretch) | at most 40 | 51.2 | | | missed |
+
+The other rows (vco_fmin, vco_fmax, vco_half_period, vco_runs_8us and the lock detector's) were met in the same run.
+`signoff run signoff/nutrec_vco.toml` ended SIGNOFF PASS. The sampling point at flag + 32 and at the window's end
+is 0.600, 0.512 (tt), 0.635, 0.520 (ss) and 0.525, 0.510 (ff) UI for cdr16, and within 0.503 to 0.508 for cdr8;
+at ss it moved from 0.640 UI with the fixed pump to 0.635. cdr8 locks in 45.2, 45.3 and 48.3 symbols, cdr20 at tt
+in 135.8 and cdr16_pwrup at tt in 150.9. The lock at 16 Mbit/s, ss, takes 144.3 symbols against 70.4 with the
+fixed pump, because the new pump gives 1.07 uA there against 1.85. The whole receiver holds 306 PSP transistors
+against 276 before the pump and standby changes. In that run `signoff run signoff/nutrec.toml` took 47 min 53 s
+and `signoff/nutrec_vco.toml` 14 min 30 s beside it.
 
 The drawn VCO's own configuration, `signoff run signoff/nutrec_vco.toml`, ends SIGNOFF PASS: zero DRC errors, an
 LVS match (111 devices, 7 ports), and fmax of 29.88, 32.97 and 33.14 MHz on the extracted netlist at tt, ss and ff,
