@@ -79,35 +79,35 @@ fixed pump, because the new pump gives 1.07 uA there against 1.85. The whole rec
 against 276 before the pump and standby changes. In that run `signoff run signoff/nutrec.toml` took 47 min 53 s
 and `signoff/nutrec_vco.toml` 14 min 30 s beside it.
 
-The drawn VCO's own configuration, `signoff run signoff/nutrec_vco.toml`, ends SIGNOFF PASS: zero DRC errors, an
-LVS match (111 devices, 7 ports), and fmax of 29.88, 32.97 and 33.14 MHz on the extracted netlist at tt, ss and ff,
-with its bias, pump and filter as schematics. The layout is 205 um by 79.1 um.
+The drawn VCO's own configuration, `signoff run signoff/nutrec_vco.toml`, ends SIGNOFF PASS with zero DRC errors
+and an LVS match. The layout is 205 um by 79.1 um.
 
 ![VCO layout](doc/nutrec_vco_layout.png)
 
 The sampling point, as a fraction of the symbol after the data edge, is a design figure with a limit of 0.5 +/-
 0.15 UI at flag + 32. It settles with a time constant near R C1, so it is given at flag + 32 and at the window's
-end:
+end (same run):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| cdr16 | 0.605, 0.513 | 0.640, 0.523 | 0.531, 0.512 |
-| cdr8 | 0.506, 0.505 | 0.502, 0.508 | 0.504, 0.505 |
-| cdr20 | 0.644, 0.521 | | |
-| cdr16_pwrup | 0.415, 0.510 | | |
+| cdr16 | 0.600, 0.512 | 0.635, 0.520 | 0.525, 0.510 |
+| cdr8 | 0.503, 0.505 | 0.507, 0.508 | 0.504, 0.503 |
+| cdr20 | 0.642, 0.520 | | |
+| cdr16_pwrup | 0.421, 0.511 | | |
 
-The 8 Mbit/s receiver locks in 46.2 symbols at tt, 32.2 at ss and 56.3 at ff, the 20 Mbit/s receiver in 63.8 at tt,
-and the receiver powered up with EN tied to VDD in 79.9 at tt. Five mismatch samples of cdr16 at tt
-(`make mismatch`) give 0 bit errors, lock in 39.3 to 43.3 symbols and a sampling point of 0.597 to 0.608 UI at
-flag + 32 (Mismatch in the loop). The datasheet (doc/datasheet.rst) gives the supply current, the random-jitter
-estimate, the comparators' input range, the sink's headroom, the filter over the corners and the plots.
+Five mismatch samples of cdr16 at tt (`make mismatch`) were last run on the cells of commit c9348bb (Mismatch in
+the loop). The datasheet (doc/datasheet.rst) gives the pump's law, the supply steps, the rates beyond the range, the
+random-jitter estimate, the comparators' input range, the sink's headroom, the filter over the corners and the
+plots. Its results table and supply-current section still give the figures of commit c9348bb.
 
 ### Run time
 
 Each whole-receiver transient runs at a 0.1 ns maximum step, reltol 1e-3 and trtol 7, and nearly all of its time
-is the evaluation of 312 PSP transistors. In the run above, `make check` took 52.0 minutes, of which `signoff run
-signoff/nutrec.toml` took 50 min 49 s (47.9 minutes of rows and 2.9 minutes of planted faults) and `signoff run
-signoff/nutrec_vco.toml`, beside it on two cores, 17 min 37 s. Each run's wall time:
+is the evaluation of 318 PSP transistors (306 in the receiver and 12 in the bench's loads). In the clean-clone run
+of e84e8a4, `signoff run signoff/nutrec.toml` took 47 min 53 s (42.6 minutes of rows and 5.2 minutes of planted
+faults) and `signoff run signoff/nutrec_vco.toml`, beside it on two cores, 14 min 30 s; the idle-line run of `make
+idle` took 58 minutes at tt, outside CI. The table below gives each run's wall time in the earlier run of commit
+c9348bb, with 312 PSP transistors; the run of e84e8a4 was not broken down by bench:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
