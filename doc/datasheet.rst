@@ -556,15 +556,14 @@ pump and the extracted VCO attached, so the passive corners and the 0.16 pF load
 
 The zero and the pole move together by about 45% over the corners, because R and the MIM capacitance move with the
 passive corners, while their ratio stays within 5%. The VCO's gain per symbol, T0, moves by 20% against them.
-The margin is least at 16 Mbit/s, ss, where T0 and tau_p are largest and the crossover lies closest to the pole,
-and at 8 Mbit/s, ff, where R C1 is shortest and the crossover lies closest to the zero.
+With the pump that follows the rate the margin is least at 6.4 Mbit/s, ff, where R C1 is shortest and the
+crossover lies closest to the zero, and at 20 Mbit/s, ss.
 
 .. image:: plot_margin.png
 
-The margin above is the per-symbol model of loop_pm against the bit rate, from the same block runs, with T0, td and
-the pump currents interpolated between the 8 and 16 Mbit/s points and held beyond them. It falls below 50 degrees
-below 7.30 Mbit/s at ff and above 16.75 Mbit/s at ss. The receiver recovers 20 Mbit/s at tt (cdr20) with
-a margin of 47.8 degrees in this model.
+The margin above is the per-symbol model of loop_pm against the bit rate, from the loop_pm runs of the circuits
+of commit ad841ef, with the pump current at each rate's own VCTRL. It stays above 52.1 degrees from 6.4 to
+20 Mbit/s at every corner, the lowest at 6.4 Mbit/s, ff (Loop phase margin).
 
 Mismatch
 --------
