@@ -35,10 +35,20 @@ XM2 x ref tail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * because a long one leaks tens of nA into the tail at 105 C.
 XMna va va VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=10 as=0.51p ad=0.51p ps=8.8u pd=8.8u
 XMta tail va VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=9 as=0.459p ad=0.459p ps=7.9u pd=7.9u
-* As EN falls, en_b lifts va through this 0.1 pF and the boost pulls about 0.1 pC
+* As EN falls, kick lifts va through this 0.1 pF and the boost pulls about 0.1 pC
 * through the pair. Below REF it comes from x, which the tail alone takes 0.5 us to bring
 * down to the diode's level; above REF it comes from pd, which holds x at VDD.
-XCkick va en_b cap_cmim w=8u l=8u
+XCkick va kick cap_cmim w=8u l=8u
+* kick driver
+* As EN rises, kick falls through the long device in 50 to 80 ns, about a microamp that the
+* clamp carries to VSS within a few millivolts. A fast fall drove va 0.9 V below VSS.
+* wide, so kick is already rising as EN releases the clamp, whose charge would pull va under VSS
+XMkp kick EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkn kick EN kfoot VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* gate on VDD, so no edge couples through it into kick
+XMkr kfoot VDD VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* clamp while EN is high
+XMvaoff va EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
 
 * pull-up
 * The bleed returns 7/6 of the VFILT side's current to the REF side, so the pull-up
@@ -64,7 +74,10 @@ XMpen pen EN VDD VDD sg13_lv_pmos w=15u l=0.13u ng=10 as=5.1p ad=5.1p ps=36.8u p
 * VDD drives VFILT. It stops at VDD less a threshold, 30 to 250 mV under REF, and gc falls
 * again as the diode's current does. Without it the pull-up took 2.4 us at ss.
 XMcmp gc x VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcs gc VBNA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VBNA dips by up to 53 mV as EN opens the bias's pass device. A small gate and 20 fF on gc
+* keep that from coupling gc below VSS, which a 10 um2 gate did by 54 mV.
+XMcs gc VBNA VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCgc gc VSS cap_cmim w=3.6u l=3.6u
 XMcoarse VDD gc VFILT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * clamp while EN is high
 XMxoff x en_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -127,7 +140,9 @@ CWzmid zmid VSS 0.75f
 CWzlow zlow VSS 0.75f
 CWnmid nmid VSS 0.75f
 CWnlow nlow VSS 0.75f
-* 20 um from the inverter to its gates
+* 20 um from the inverter to the clamp
 CWen_b en_b VSS 3f
+* 10 um from the kick driver to the capacitor
+CWkick kick VSS 1.5f
 
 .ends nutrec_preset

@@ -241,6 +241,60 @@ power-down state. The lock detector draws no simulated current, because it runs 
 11.1 uW at the kit's typical Liberty corner at 16 MHz in lock (OpenSTA, requests toggling twice a symbol at 2% duty,
 registers holding), 7.7 uW of it in the clock tree. Added to the receiver, this gives about 60 uW at 16 Mbit/s, tt.
 
+Device voltages
+---------------
+
+The preset's devices are sg13_lv, rated for the 1.32 V of the highest supply across any two terminals. The
+preset_stress bench powers up the bias, the pump with its preset and the filter with EN low, raises EN at 1 us,
+lowers it at 4 us and raises it again at 6.5 us, and gives the largest voltage between two terminals of any preset
+device over the run. The figures come from ``signoff sim`` of that bench on the schematic at each corner and at the
+crossings of supply, temperature and passives (Crossing corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest (V)
+     - Set by
+     - va, lowest (mV)
+   * - tt, 1.20 V, 27 C
+     - 1.209
+     - EN 8.5 mV over VDD as EN falls
+     - -2.2
+   * - ss, 1.08 V, -40 C
+     - 1.098
+     - gd 18 mV under VSS as EN rises
+     - -9.3
+   * - ff, 1.32 V, 105 C
+     - 1.329
+     - x 9.2 mV over VDD as EN falls
+     - -2.6
+   * - ss, 1.32 V, -40 C
+     - 1.331
+     - EN 10.7 mV over VDD as EN falls
+     - -3.5
+   * - ss, 1.08 V, 105 C
+     - 1.088
+     - x 8.4 mV over VDD as EN falls
+     - -2.3
+   * - ff, 1.08 V, 105 C
+     - 1.088
+     - x 7.7 mV over VDD as EN falls
+     - -1.9
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 1.094
+     - kick 14 mV under VSS as EN falls
+     - -12.6
+   * - ff, 1.32 V, 105 C, wcs passives
+     - 1.329
+     - x 9.1 mV over VDD as EN falls
+     - -2.5
+
+At 1.08 and 1.20 V every device holds less than 1.32 V. At 1.32 V the limit is missed by up to 11 mV, for under
+1 ns beyond 5 mV. A logic edge couples through its gate-drain capacitance and pushes the nodes it drives past a rail
+before they settle, so these two rows stay listed in signoff/pending. The kick node va, which the kick capacitor
+drives, stays within 13 mV of VSS.
+
 Charge pump
 -----------
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
 reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
-L4. The review of the second phase added M1 to M5. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
+L4. The review of the second phase added M1 to M5, and a check of the preset's device voltages M6. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
 Unless a row says otherwise, a figure in rows R1 to L4 comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
 c9348bb, which ended SIGNOFF PASS, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
 schematics with estimated wire loads. Figures in rows M1 to M5 come from the clean-clone ``.ci/run`` of commit e84e8a4
@@ -198,3 +198,8 @@ with the same views, unless the row names another run.
        its schematic, and run time measured before and after each swap.
      - Not built: only the VCO is drawn. The receiver's transient now holds 306 PSP transistors (318 with the bench's loads) against 276 (288)
        before the pump and standby changes (README, Run time). Open.
+   * - M6
+     - Kick capacitor on en_b drove va 0.9 V under VSS at each enable, 2.2 V across XMpa.
+     - device life
+     - Own slow-falling kick driver, va clamped on EN.
+     - preset_stress (signoff sim): 1.209 V at tt, 1.331 V at 1.32 V. Open.

@@ -476,6 +476,33 @@ Pull-up start after EN falls
    A 0.1 pF capacitor from en_b lifts the boost node as EN falls; below REF the charge
    comes from x, above REF from the pair's other side, which holds x at VDD.
 
+Kick capacitor on the run enable's rise
+   The kick capacitor hung from en_b, so en_b's fall as the run enable rose drove va
+   0.76 to 0.90 V under VSS, where only XMna's drain junction held it, and va came back
+   by leakage over microseconds. XMpa then held 2.07 to 2.22 V and XMta up to 1.62 V
+   (preset_stress at ff and at ss, 1.32 V, -40 C). An NMOS clamp on va alone left the
+   edge itself at -0.4 to -0.5 V. The capacitor now has its own driver, which falls
+   through a long device on a static gate in 50 to 80 ns while the clamp on EN holds va
+   within 13 mV of VSS. Two cuts of that driver failed: a 10 um long switch coupled its
+   own gate's edge into kick and took va 0.46 V under VSS, and a clamp gated after the
+   driver dumped its channel charge into va (-59 mV). The driver is now wide, so kick is
+   already rising when EN releases the clamp.
+
+Comparator node coupled under VSS
+   VBNA dips by up to 53 mV as the bias's pass device joins VBN to it at EN's rise. The
+   coarse comparator's sink had a 10 um2 gate in triode, which coupled that dip into gc,
+   a node of a few fF, and held it 40 to 54 mV under VSS for about 40 ns. The sink is
+   now 0.15 um by 6 um (61 nA at tt against 59) with 20 fF on gc, and gc stays within
+   5 mV of VSS.
+
+Logic edges past the rails
+   At the 1.32 V supply the preset_stress rows stay at 1.329 to 1.331 V. A gate's input
+   edge couples through its gate-drain capacitance and pushes the output past its rail
+   before it switches. The run enable from the bias's run gate overshoots VDD by 11 mV
+   as EN falls, and x by 9 mV as its clamp lets go. A weaker inverter for en_b with
+   54 fF on EN cut EN's overshoot from 11 to 8 mV but let en_b dip 61 to 91 mV under
+   VSS, so it was not kept.
+
 Pair and mirrors slow to recover
    A 52 um2 pull-up mirror (six and seven fingers of 1 um by 4 um) took 1 us to return
    from the coarse follower's fast step at ff and held the pull-up off; the mirror is
