@@ -31,9 +31,13 @@ XMmirp drive mirror VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd
 XMload1 OUT PLOAD VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMload2 OUT PLOAD VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMload3 OUT PLOAD VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* Sinks 2.5 times the pump current with DN held at the floor, 16 uA at a gate of 0.46 V
-* (ff). With UP held near the top its gate falls to 0.1 V, below the mirror's, and DUMP
-* sits 8 mV under VCTRL (ff). A narrower driver for a higher gate cost 20 degrees.
+* One VBP unit, about 1.1 uA, keeps the driver's gm with UP held near the top, where the
+* loads exceed DUMP's down current by only half a pump current (0.34 uA at ss, VDD - 0.12 V).
+* Without it the margin fell to 12 degrees there.
+XMoutbias OUT VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Sinks the loads' and the unit's current less DUMP's, 2.5 pump currents and the unit with
+* DN held at the floor. With UP held near the top its gate sits at 0.16 V (ff). A narrower
+* driver for a higher gate cost 20 degrees.
 XMdrive OUT drive VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * compensation

@@ -164,11 +164,11 @@ The model's figures are marked.
      - 4.22
      - 0.03
      - model and transistors
-   * - Pump amplifier phase margin (deg)
+   * - Pump amplifier phase margin, least of no request, UP held and DN held at 0.45 V, the 16 Mbit/s point and VDD - 0.12 V (deg)
      - at least 60
-     - 73.3
-     - 78.6
-     - 67.7
+     - 75.7
+     - 76.5
+     - 74.9
      - schematic
    * - Supply power, 16 Mbit/s, 5 uA bias counted at VDD (uW)
      - at most 80 (40 stretch)

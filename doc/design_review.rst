@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
 reading of the plan later added two cases, S1 and S2, and the work on the slow corner and the drawn VCO added L1 to
-L4. The review of the second phase added M1 to M5, and a check of the preset's device voltages M6. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
+L4. The review of the second phase added M1 to M5, a check of the preset's device voltages M6, and the pump amplifier's states M7. Each row gives the failing case, its severity, the fix, and the test or run that covers it with its status.
 Unless a row says otherwise, a figure in rows R1 to L4 comes from ``signoff run signoff/nutrec.toml`` in one ``.ci/run`` of commit
 c9348bb, which ended SIGNOFF PASS, at the corner named, with the VCO simulated from its extracted layout and the other blocks from their
 schematics with estimated wire loads. Figures in rows M1 to M5 come from the clean-clone ``.ci/run`` of commit e84e8a4
@@ -203,3 +203,8 @@ with the same views, unless the row names another run.
      - device life
      - Own slow-falling kick driver, va clamped on EN.
      - preset_stress (signoff sim): 1.209 V at tt, 1.331 V at 1.32 V. Open.
+   * - M7
+     - cp_amp broke the amplifier idle only, and with UP held near the top its margin was 12 degrees (ss).
+     - cp_amp_pm
+     - A VBP unit into the output stage.
+     - cp_amp (signoff sim), three states at three levels: 74.9 degrees least. Met.

@@ -107,6 +107,20 @@ Amplifier bench operating point at ss
    transient one with the amplifier railed. Node sets on the bias lines, pbias, GATE, the
    sense node and the driver's gate give the operating point directly.
 
+Amplifier margin with UP held
+   cp_amp broke the amplifier with UP and DN low only. With UP held the up current goes
+   to VCTRL and DUMP carries the down current alone, so the driver carried only the
+   loads' excess of half a pump current, 0.34 uA at ss and VDD - 0.12 V. Its gm and the
+   output pole fell to the crossover, and the margin read 24.8, 12.1 and 45.7 degrees
+   at tt, ss and ff there against 68.2 to 68.8 idle. A VBP unit into the output keeps
+   about 1.1 uA in the driver in every state, and cp_amp now breaks the amplifier with no
+   request, UP held and DN held at the bottom of the window, the 16 Mbit/s point and
+   VDD - 0.12 V: 74.9 degrees or more at the corners and 67.7 or more at the crossings
+   (ss, 1.08 V, -40 C with bcs passives).
+   With the states swept, the operating point held only with the node sets on DUMP, INN
+   and the sense node at the driven VCTRL, so each case is reset with its own level, and
+   a case whose DUMP settles more than 20 mV from VCTRL gives no figure.
+
 PFD
 ---
 

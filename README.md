@@ -60,7 +60,7 @@ from block runs at the same corner (Loop phase margin).
 | pm_16m (deg, model) | at least 50 | 63.92 | 61.92 | 65.24 | met |
 | pm_min (deg, model, own row, 6.4 to 20 Mbit/s) | at least 50 | 58.73 | 58.90 | 52.14 | met |
 | model_lock_agree (%, model against transistors) | at most 25 | 9.59 | 10.41 | 20.76 | met after the fix above |
-| cp_amp_pm (deg, schematic) | at least 60 | 68.2 | 68.8 | 68.2 | met |
+| cp_amp_pm (deg, schematic, least of idle, UP held and DN held at three VCTRL) | at least 60 | 75.7 | 76.5 | 74.9 | met |
 | cp_ceiling_current (uA, own row) | at least 0.3 | 0.539 | 0.533 | 0.523 | met |
 | standby_current (uA, own row, IBIAS included) | at most 6 | 5.22 | 5.24 | 5.87 | met |
 | standby_hold (mV, own row) | at most 10 | 3.0 | 3.6 | 6.7 | met |
