@@ -15,9 +15,9 @@ logic samples the pump requests on the falling edge of RCLK and raises LOCK afte
 
 .. image:: plot_lock.png
 
-The lock transient above is cdr16 at tt_1v20_27C in the clean-clone ``.ci/run`` of commit c9348bb (VCO extracted,
+The lock transient above is cdr16 at tt_1v20_27C in the clean-clone ``.ci/run`` of commit 509f4ab (VCO extracted,
 other blocks schematic): the filter starts at VSS, the preset pulls VCTRL to 0.90 V while EN is low, and LOCK rises
-40.3 symbols after EN.
+73.3 symbols after EN.
 
 Pins
 ----
@@ -37,7 +37,9 @@ Pins
    * - EN
      - input
      - Low holds VCTRL and the filter's R-C1 junction at the preset, stops the VCO with RCLK low, and clears the
-       PFD and the lock detector. Keep it low for at least 2 us before a lock.
+       PFD and the lock detector. Keep it low for at least 2 us before a lock. With EN tied high at power-up, LOCK
+       is undefined until the first symbol with a pump request. Where LOCK must be valid from power-up, hold EN low
+       for at least 2 us.
    * - IBIAS
      - input
      - 5 uA into the pin from the supply, sunk by a diode-connected NMOS. Every current in the IP is mirrored from
@@ -47,7 +49,8 @@ Pins
      - recovered clock, rising at each symbol boundary and falling at mid-symbol
    * - RDATA
      - output
-     - recovered bit, taken at the falling edge of RCLK. Bit k is valid at the rising edge that ends symbol k+1.
+     - recovered bit, taken at the falling edge of RCLK. Bit k, sent in symbol k, is valid at the rising edge of
+       RCLK that ends symbol k.
    * - LOCK
      - output
      - high after 32 consecutive symbols without a pump request, low from the first symbol with one and while EN
@@ -77,11 +80,11 @@ Operating conditions
 Results
 -------
 
-The figures come from ``signoff run signoff/nutrec.toml`` in the clean-clone ``.ci/run`` of commit c9348bb, which
-ended SIGNOFF PASS. The VCO is simulated from its extracted layout and every other block from its schematic with
-estimated wire loads. The margins come from the loop_pm bench (the per-symbol model with its parameters from block
-runs at the corner), the model's lock time from model_lock, and the lock detector's figures from its three benches.
-The model's figures are marked.
+The figures come from ``signoff run signoff/nutrec.toml`` in the clean-clone ``.ci/run`` of commit 509f4ab, which
+ended SIGNOFF OPEN with every row met but the two preset_stress rows (Device voltages). The VCO is simulated from
+its extracted layout and every other block from its schematic with estimated wire loads. The margins come from the
+loop_pm bench (the per-symbol model with its parameters from block runs at the corner), the model's lock time from
+model_lock, and the lock detector's figures from its three benches. The model's figures are marked.
 
 .. list-table::
    :header-rows: 1
@@ -106,63 +109,63 @@ The model's figures are marked.
      - transistors, extracted VCO
    * - Lock time, 16 Mbit/s (symbols from EN)
      - at most 250
-     - 40.3
-     - 70.4
-     - 32.2
+     - 73.3
+     - 144.3
+     - 34.2
      - transistors, extracted VCO
    * - Lock time, 8 Mbit/s (symbols)
      -
-     - 46.2
-     - 32.2
-     - 56.3
+     - 44.2
+     - 40.2
+     - 49.3
      - transistors, extracted VCO
    * - Recovered-period deviation, peak to peak, 16 Mbit/s (% UI)
      - at most 8
-     - 0.349
-     - 0.313
-     - 0.210
+     - 0.361
+     - 0.323
+     - 0.183
      - transistors, extracted VCO
    * - Sampling point at flag + 32 and at the window's end, 16 Mbit/s (UI)
      - 0.5 +/- 0.15 (design limit)
-     - 0.605, 0.513
-     - 0.640, 0.523
-     - 0.531, 0.512
+     - 0.598, 0.512
+     - 0.636, 0.519
+     - 0.531, 0.510
      - transistors, extracted VCO
    * - VCO frequency at the lowest working VCTRL (MHz)
      - at most 6.4
      - 4.55
-     - 5.04
+     - 5.24
      - 4.15
      - extracted VCO
    * - VCO frequency at the highest working VCTRL (MHz)
      - at least 20
-     - 29.9
-     - 33.0
-     - 33.1
+     - 25.5
+     - 20.7
+     - 28.1
      - extracted VCO
    * - Half-period difference at 16 MHz, mean +/- 3 sigma of 30 mismatch runs (% of period)
      - -10 to 10
-     - -4.53 to 5.07
+     - -5.19 to 5.28
      -
      -
      - extracted VCO
    * - Loop phase margin, 8 Mbit/s (deg)
      - at least 50
-     - 62.11
-     - 65.55
-     - 55.36
+     - 63.80
+     - 65.58
+     - 59.98
      - model, gains from the extracted VCO and the schematic pump and filter
    * - Loop phase margin, 16 Mbit/s (deg)
      - at least 50
-     - 56.46
-     - 51.83
-     - 60.83
+     - 63.92
+     - 61.93
+     - 65.25
      - model, as above
    * - Model lock time against the transistors, 16 Mbit/s (%)
      - at most 25
-     - 7.37
-     - 4.22
-     - 0.03
+     - 9.59
+     - 10.42
+     - 0.05
      - model and transistors
    * - Pump amplifier phase margin, least of no request, UP held and DN held at 0.45 V, the 16 Mbit/s point and VDD - 0.12 V (deg)
      - at least 60
@@ -172,7 +175,7 @@ The model's figures are marked.
      - schematic
    * - Supply power, 16 Mbit/s, 5 uA bias counted at VDD (uW)
      - at most 80 (40 stretch)
-     - 49.2
+     - 52.6
      -
      -
      - transistors, extracted VCO; without the lock detector
@@ -211,9 +214,9 @@ The power row misses the stretch goal of 40 uW. The VCO alone draws 25.1 uW at 1
 Supply current
 --------------
 
-The figures are the mean of the supply current in the cdr16 and cdr8 runs above, with the 5 uA bias included. The
-running current is taken over the last 2 us of each run, in lock, and the current with EN low over 1.5 to 1.95 us,
-after the preset has settled.
+The running figures are the mean supply current over the 127-symbol window of the cdr16 and cdr8 runs above, with
+the 5 uA bias included. The standby figure is the standby bench's: the mean over 5 to 10 us after a supply ramp with
+EN low and the line toggling.
 
 .. list-table::
    :header-rows: 1
@@ -223,23 +226,23 @@ after the preset has settled.
      - ss 1.08 V -40 C
      - ff 1.32 V 105 C
    * - Running, 16 Mbit/s (uA)
-     - 41.1
-     - 37.1
-     - 48.2
+     - 43.9
+     - 39.3
+     - 51.8
    * - Running, 8 Mbit/s (uA)
-     - 34.1
-     - 31.2
-     - 38.7
-   * - EN low (uA)
-     - 89.6
-     - 91.3
-     - 89.0
+     - 43.8
+     - 39.0
+     - 50.8
+   * - EN low, standby (uA)
+     - 5.22
+     - 5.24
+     - 5.91
 
-The current with EN low is dominated by the preset driver, whose eight sinks of 5 uA run through the preset
-resistor so that VCTRL and the R-C1 junction settle from either rail within 1.5 us. EN low is therefore not a
-power-down state. The lock detector draws no simulated current, because it runs in d_cosim. Its routed netlist draws
-11.1 uW at the kit's typical Liberty corner at 16 MHz in lock (OpenSTA, requests toggling twice a symbol at 2% duty,
-registers holding), 7.7 uW of it in the clock tree. Added to the receiver, this gives about 60 uW at 16 Mbit/s, tt.
+With EN low everything is off but the IBIAS diode, the preset and its reference, and DIN is gated, so the 5 uA
+bias is nearly all of the standby current. The lock detector draws no simulated current, because it runs in
+d_cosim. Its routed netlist draws 11.1 uW at the kit's typical Liberty corner at 16 MHz in lock (OpenSTA, requests
+toggling twice a symbol at 2% duty, registers holding), 5.8 uW of it in the registers and 2.5 uW in the clock
+tree (lockdet_flow in the same run). Added to the receiver, this gives about 64 uW at 16 Mbit/s, tt.
 
 Device voltages
 ---------------
@@ -247,8 +250,9 @@ Device voltages
 The preset's devices are sg13_lv, rated for the 1.32 V of the highest supply across any two terminals. The
 preset_stress bench powers up the bias, the pump with its preset and the filter with EN low, raises EN at 1 us,
 lowers it at 4 us and raises it again at 6.5 us, and gives the largest voltage between two terminals of any preset
-device over the run. The figures come from ``signoff sim`` of that bench on the schematic at each corner and at the
-crossings of supply, temperature and passives (Crossing corners).
+device over the run, on the schematic. The figures at the three corners and at ss, 1.32 V, -40 C come from the
+CI run of commit 509f4ab, and those at the other crossings of supply, temperature and passives (Crossing corners)
+from ``signoff sim`` of the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -259,12 +263,12 @@ crossings of supply, temperature and passives (Crossing corners).
      - va, lowest (mV)
    * - tt, 1.20 V, 27 C
      - 1.209
-     - EN 8.5 mV over VDD as EN falls
-     - -2.2
+     - EN 8.6 mV over VDD as EN falls
+     - -2.3
    * - ss, 1.08 V, -40 C
      - 1.098
      - gd 18 mV under VSS as EN rises
-     - -9.3
+     - -10.4
    * - ff, 1.32 V, 105 C
      - 1.329
      - x 9.2 mV over VDD as EN falls
@@ -272,7 +276,7 @@ crossings of supply, temperature and passives (Crossing corners).
    * - ss, 1.32 V, -40 C
      - 1.331
      - EN 10.7 mV over VDD as EN falls
-     - -3.5
+     - -3.3
    * - ss, 1.08 V, 105 C
      - 1.088
      - x 8.4 mV over VDD as EN falls
@@ -345,8 +349,9 @@ compliance near 6.5 uA. At the floor the pump, its amplifier and the floor clamp
 
 The leakage that holds VCTRL with no request was 38.9 nS at ff with the first cut of the floor clamp. It was the
 gate tunnelling of that clamp's sense device, which is now 0.3 um by 4.8 um, and loop_pm's hold figure
-(phase_hold_na, the current into VCTRL with the VCO's phase held) is 0.21 nA at tt and 18.7 nA at ff. The preset's
-hold in standby is given below with this leakage counted.
+(phase_hold_na, the current into VCTRL with the VCO's phase held) is 0.21 nA at tt and 18.7 nA at ff. With this leakage counted,
+the preset holds VCTRL within 3.0, 3.6 and 7.0 mV of its level after 10 us of standby at tt, ss and ff (row
+standby_hold in the CI run of commit 509f4ab).
 
 Supply steps
 ------------
@@ -455,28 +460,28 @@ uncorrelated.
      - 248
      - 4.27
      - 307
-     - 265.4
-     - 40.7
-     - 57.6, 0.092
+     - 264.8
+     - 40.6
+     - 57.5, 0.092
    * - ss_1v08_m40C
      - 338
      - 4.07
      - 251
-     - 291.8
-     - 36.7
-     - 51.9, 0.083
+     - 291.2
+     - 36.5
+     - 51.7, 0.083
    * - ff_1v32_105C
      - 170
      - 4.07
      - 400
-     - 241.1
-     - 48.2
-     - 68.2, 0.109
+     - 240.5
+     - 48.1
+     - 68.0, 0.109
 
 Integrated from 1 Hz, the input noise is 401, 339 and 513 uV at tt, ss and ff, about 30% more. The estimate leaves
 out the noise of the 4 uA sink integrated on the ramp, the capacitors' reset noise (kT/C is 91 uV on 0.5 pF) and
 the latch. The runs are ``make datasheet`` (``signoff sim benches/datasheet.toml cmp_noise``) on the present
-commit, and T0 is vco_tune's from the CI run above. Even at ten times the estimate the random jitter would stay
+commit, and T0 is vco_tune's from the CI run of commit 509f4ab. Even at ten times the estimate the random jitter would stay
 far below the 8% UI that the specification allows for the deterministic deviation.
 
 Comparator input range near VCTRL
@@ -518,15 +523,15 @@ the loop at tt holds VCTRL between 0.75 V (8 Mbit/s) and 0.99 V (16 Mbit/s), whe
 offset is systematic and
 designed: the first-stage sink is sized so that the trip leads the crossing by 20 to 50 mV, which cancels most of
 the pair's lag on the slow ramp. It enters the period as part of td, which vco_tune measures on the extracted VCO
-(3.51, 3.55 and 3.09 ns at tt, ss and ff). At VCTRL = VDD the comparators can no longer see a crossing, and each is
+(3.69, 3.70 and 3.32 ns at tt, ss and ff in the CI run of commit 509f4ab). At VCTRL = VDD the comparators can no longer see a crossing, and each is
 held untripped outside its own half-period, so the VCO still runs (75.1, 74.4 and 73.3 MHz at tt, ss and ff in
 vco_tune).
 
 .. image:: plot_tuning.png
 
 The tuning curves above are vco_tune on the extracted VCO in the same CI run. The working range at each corner
-lies between the higher of the comparators' and the pump's floors (0.40, 0.425 and 0.35 V at tt, ss and ff) and
-the pump's top.
+lies between the higher of the comparators' and the pump's floors (0.40, 0.45 and 0.35 V at tt, ss and ff) and
+the pump's top (1.08, 0.94 and 1.20 V).
 
 Sink headroom at the slow and cold corner
 -----------------------------------------
@@ -615,8 +620,8 @@ crossover lies closest to the zero, and at 20 Mbit/s, ss.
 
 .. image:: plot_margin.png
 
-The margin above is the per-symbol model of loop_pm against the bit rate, from the loop_pm runs of the circuits
-of commit ad841ef, with the pump current at each rate's own VCTRL. It stays above 52.1 degrees from 6.4 to
+The margin above is the per-symbol model of loop_pm against the bit rate, from the loop_pm runs of the CI run of
+commit 509f4ab, with the pump current at each rate's own VCTRL. It stays above 52.1 degrees from 6.4 to
 20 Mbit/s at every corner, the lowest at 6.4 Mbit/s, ff (Loop phase margin).
 
 Mismatch
@@ -624,9 +629,10 @@ Mismatch
 
 .. image:: plot_half_period.png
 
-The half-period difference of the extracted VCO at 16 MHz over the 30 mismatch samples of vco_duty in the same CI
-run has a mean +/- 3 sigma of -4.53 to 5.07% of the period, against 10%. Five mismatch samples of the whole
-receiver at tt (``make mismatch``, Mismatch in the loop) lock in 39.3 to 43.3 symbols with no bit errors.
+The half-period difference of the extracted VCO at 16 MHz over the 30 mismatch samples of vco_duty in the CI run
+of commit 509f4ab has a mean +/- 3 sigma of -5.19 to 5.28% of the period, against 10%. Five mismatch samples of the
+whole receiver at tt (``make mismatch``, Mismatch in the loop) were last run on the cells of commit c9348bb, whose
+fixed pump and preset have since been replaced, and have not been run on the present circuits.
 
 Layout
 ------

@@ -497,12 +497,9 @@ with which the same run gives 215 symbols for relock, against the bench's limit 
 Lock time against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No run of model_lock on the present design is given here. The figures below were made by model_lock at commit
-345062b, when the model's pump held its current constant between events and had no clamp or leakage. The
-transistor figures come from the whole receiver with the extracted VCO and the other blocks as schematics. The
-runs used a scratch configuration that includes the sign-off one (``signoff sim build/hb/x.toml model_lock
---corner CORNER --samples 0 --out build/hb/final_CORNER``), and the clean-clone ``.ci/run`` of commit c9348bb gave
-the same figures.
+The figures below come from model_lock in the clean-clone ``.ci/run`` of commit 509f4ab. The transistor figures
+come from the whole receiver with the extracted VCO and the other blocks as schematics, and the model's parameters
+from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -512,24 +509,25 @@ the same figures.
      - Transistors (symbols)
      - lock_error_pct (%)
    * - tt_1v20_27C
-     - 43.29
-     - 40.32
-     - 7.37
+     - 66.28
+     - 73.31
+     - 9.59
    * - ss_1v08_m40C
-     - 73.32
-     - 70.35
-     - 4.22
+     - 129.31
+     - 144.35
+     - 10.42
    * - ff_1v32_105C
-     - 32.16
-     - 32.17
-     - 0.03
+     - 34.21
+     - 34.19
+     - 0.05
+
+The model locks 7 to 15 symbols early at tt and ss and agrees within 0.02 symbols at ff. The row model_lock_agree
+holds each error to 25%.
 
 What was not run
 ----------------
 
-No run of model_lock, and so of the row model_lock_agree, on the present design is given here, so the model's
-lock times above have not been compared with a transistor run of the same design. The crossing corners were not run
-through the model.
+The crossing corners were not run through the model.
 
 The pump is modelled by its dc currents with the request held. Its switching (charge injection, the settling of
 its current after a request starts, the edges of UP and DN) is not modelled, and the clamps are hard levels with no

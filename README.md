@@ -33,51 +33,63 @@ period and the phase margin holds from 6.4 to 20 Mbit/s.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | DIN | input | clock-edge-modulated line, through the host's 1 kOhm |
-| EN | input | low for at least 2 us presets the loop filter and puts the receiver in standby (everything off but the IBIAS diode, the preset and its reference, DIN gated); high runs the loop |
+| EN | input | low for at least 2 us presets the loop filter and puts the receiver in standby (everything off but the IBIAS diode, the preset and its reference, DIN gated); high runs the loop. With EN tied high at power-up, LOCK is undefined until the first symbol with a pump request. Where LOCK must be valid from power-up, hold EN low for at least 2 us. |
 | IBIAS | input | 5 uA into the pin from the supply |
 | RCLK | output | recovered clock, rising at each symbol boundary |
-| RDATA | output | recovered bit, taken at the falling edge of RCLK; bit k is valid at the rising edge that ends symbol k+1 |
+| RDATA | output | recovered bit, taken at the falling edge of RCLK. Bit k, sent in symbol k, is valid at the rising edge of RCLK that ends symbol k. |
 | LOCK | output | high after 32 symbols with no pump pulse, low on the first symbol with one and while EN is low |
 
 ## Results
 
-The figures come from one `.ci/run` (`make check`) of commit e84e8a4 on a clean clone with an empty HOME, on eight
+The figures come from one `.ci/run` (`make check`) of commit 509f4ab on a clean clone with an empty HOME, on eight
 cores, read from its report and run folders. The VCO is simulated from its extracted layout, and every other block
-from its schematic with estimated wire loads. That run met every row but model_lock_agree at ff (25.41% against 25),
-which the model's run enable fixed in the next commit (model_lock by `signoff sim` at each corner: 9.59, 10.41 and
-20.76%); the circuits have not changed since. The phase margins come from the per-symbol model with its parameters
-from block runs at the same corner (Loop phase margin).
+from its schematic with estimated wire loads. The phase margins come from the per-symbol model with its parameters
+from block runs at the same corner (Loop phase margin). The run ended SIGNOFF OPEN: every row was met but the two
+preset_stress rows, which stay listed in `signoff/pending`.
 
 | Row | Limit | tt 1.20 V 27 C | ss 1.08 V -40 C | ff 1.32 V 105 C | Status |
 |---|---|---|---|---|---|
 | ber_8m (bits) | 0 | 0 | 0 | 0 | met |
 | ber_16m (bits) | 0 | 0 | 0 | 0 | met |
-| lock_16m (symbols) | at most 250 | 73.3 | 144.3 | 43.2 | met |
-| period_pp_16m (% UI) | at most 8 | 0.326 | 0.317 | 0.161 | met |
-| power_16m (uW) | at most 80 | 51.2 | | | met |
+| lock_16m (symbols) | at most 250 | 73.3 | 144.3 | 34.2 | met |
+| period_pp_16m (% UI) | at most 8 | 0.361 | 0.323 | 0.183 | met |
+| power_16m (uW) | at most 80 | 52.6 | | | met |
 | function_tt (bits) | 0 | 0 | | | met |
+| vco_fmin (MHz, extracted VCO) | at most 6.4 | 4.55 | 5.24 | 4.15 | met |
+| vco_fmax (MHz, extracted VCO) | at least 20 | 25.5 | 20.7 | 28.1 | met |
+| vco_half_period (% of period, mean +/- 3 sigma of 30 samples) | -10 to 10 | -5.19 to 5.28 | | | met |
 | pm_8m (deg, model) | at least 50 | 63.80 | 65.58 | 59.98 | met |
-| pm_16m (deg, model) | at least 50 | 63.92 | 61.92 | 65.24 | met |
-| pm_min (deg, model, own row, 6.4 to 20 Mbit/s) | at least 50 | 58.73 | 58.90 | 52.14 | met |
-| model_lock_agree (%, model against transistors) | at most 25 | 9.59 | 10.41 | 20.76 | met after the fix above |
+| pm_16m (deg, model) | at least 50 | 63.92 | 61.93 | 65.25 | met |
+| pm_min (deg, model, own row, 6.4 to 20 Mbit/s) | at least 50 | 58.73 | 58.91 | 52.14 | met |
+| model_lock_agree (%, model against transistors) | at most 25 | 9.59 | 10.42 | 0.05 | met |
 | cp_amp_pm (deg, schematic, least of idle, UP held and DN held at three VCTRL) | at least 60 | 75.7 | 76.5 | 74.9 | met |
-| cp_ceiling_current (uA, own row) | at least 0.3 | 0.539 | 0.533 | 0.523 | met |
-| standby_current (uA, own row, IBIAS included) | at most 6 | 5.22 | 5.24 | 5.87 | met |
-| standby_hold (mV, own row) | at most 10 | 3.0 | 3.6 | 6.7 | met |
-| preset_settle (us, own row) | at most 1.5 | 1.20 | 1.22 | 1.27 | met |
-| enable_first_period (%, own row) | at most 10 | 2.71 | 1.09 | 0.33 | met |
+| cp_ceiling_current (uA, own row) | at least 0.3 | 0.538 | 0.534 | 0.523 | met |
+| vco_runs_8us (periods, own row) | at least 60 | 88 | 80 | 96 | met |
+| standby_current (uA, own row, IBIAS included) | at most 6 | 5.22 | 5.24 | 5.91 | met |
+| standby_hold (mV, own row) | at most 10 | 3.0 | 3.6 | 7.0 | met |
+| preset_settle (us, own row) | at most 1.5 | 1.20 | 1.21 | 1.28 | met |
+| enable_first_period (%, own row) | at most 10 | 1.74 | 0.06 | 0.68 | met |
+| preset_stress (V, own row, schematic) | at most 1.32 | 1.209 | 1.098 | 1.329 | missed at ff |
+| preset_stress_ss_1v32 (V, own row, ss at 1.32 V, -40 C) | at most 1.32 | | 1.331 | | missed |
 | power_up_en_high (bits, own row) | 0 | 0 | | | met |
 | ber_20m_tt (bits, stretch) | 0 | 0 | | | met |
-| power_16m_stretch (uW, stretch) | at most 40 | 51.2 | | | missed |
+| power_16m_stretch (uW, stretch) | at most 40 | 52.6 | | | missed |
 
-The other rows (vco_fmin, vco_fmax, vco_half_period, vco_runs_8us and the lock detector's) were met in the same run.
-`signoff run signoff/nutrec_vco.toml` ended SIGNOFF PASS. The sampling point at flag + 32 and at the window's end
-is 0.600, 0.512 (tt), 0.635, 0.520 (ss) and 0.525, 0.510 (ff) UI for cdr16, and within 0.503 to 0.508 for cdr8;
-at ss it moved from 0.640 UI with the fixed pump to 0.635. cdr8 locks in 45.2, 45.3 and 48.3 symbols, cdr20 at tt
-in 135.8 and cdr16_pwrup at tt in 150.9. The lock at 16 Mbit/s, ss, takes 144.3 symbols against 70.4 with the
-fixed pump, because the new pump gives 1.07 uA there against 1.85. The whole receiver holds 306 PSP transistors
-against 276 before the pump and standby changes. In that run `signoff run signoff/nutrec.toml` took 47 min 53 s
-and `signoff/nutrec_vco.toml` 14 min 30 s beside it.
+The lock detector's rows were met in the same run: no bench failure, no unknown output after reset, setup and hold
+slack of 0.718 and 0.139 ns, and no routing, antenna or DRC violation. `signoff run signoff/nutrec_vco.toml` ended
+SIGNOFF PASS. cdr8 locks in 44.2, 40.2 and 49.3 symbols, cdr20 at tt in 134.7 and cdr16_pwrup at tt in 150.9. The
+lock at 16 Mbit/s, ss, takes 144.3 symbols against 70.4 with the fixed pump, because the new pump gives 1.07 uA
+there against 1.85. The whole receiver holds 311 PSP transistors.
+
+preset_stress is missed only where the supply is 1.32 V, by 9 to 11 mV. There a logic edge pushes the nodes it
+drives past a rail for under a nanosecond: x as its clamp lets go (ff), and the run enable from the bias's run gate
+(ss at 1.32 V). The kick node va, which went 0.9 V under VSS at every enable, stays within 13 mV of it (datasheet,
+Device voltages).
+
+power_up_en_high counts bit errors after a supply ramp with EN tied to VDD. With EN tied high the lock detector gets
+no clear, so LOCK is undefined until the first symbol with a pump request. In this deck the logic bridge's fixed
+threshold clears the detector while the supply ramps, which silicon does not do, so the row says nothing about LOCK
+after such a power-up (EN, Ports).
 
 The drawn VCO's own configuration, `signoff run signoff/nutrec_vco.toml`, ends SIGNOFF PASS with zero DRC errors
 and an LVS match. The layout is 205 um by 79.1 um.
@@ -90,39 +102,41 @@ end (same run):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| cdr16 | 0.600, 0.512 | 0.635, 0.520 | 0.525, 0.510 |
-| cdr8 | 0.503, 0.505 | 0.507, 0.508 | 0.504, 0.503 |
-| cdr20 | 0.642, 0.520 | | |
-| cdr16_pwrup | 0.421, 0.511 | | |
+| cdr16 | 0.598, 0.512 | 0.636, 0.519 | 0.531, 0.510 |
+| cdr8 | 0.503, 0.505 | 0.503, 0.508 | 0.504, 0.503 |
+| cdr20 | 0.639, 0.519 | | |
+| cdr16_pwrup | 0.422, 0.510 | | |
 
 Five mismatch samples of cdr16 at tt (`make mismatch`) were last run on the cells of commit c9348bb (Mismatch in
-the loop). The datasheet (doc/datasheet.rst) gives the pump's law, the supply steps, the rates beyond the range, the
-random-jitter estimate, the comparators' input range, the sink's headroom, the filter over the corners and the
-plots. Its results table and supply-current section still give the figures of commit c9348bb.
+the loop) and have not been run on the present circuits. The datasheet (doc/datasheet.rst) gives the pump's law,
+the supply steps, the rates beyond the range, the random-jitter estimate, the comparators' input range, the sink's
+headroom, the filter over the corners, the device voltages and the plots.
 
 ### Run time
 
 Each whole-receiver transient runs at a 0.1 ns maximum step, reltol 1e-3 and trtol 7, and nearly all of its time
-is the evaluation of 318 PSP transistors (306 in the receiver and 12 in the bench's loads). In the clean-clone run
-of e84e8a4, `signoff run signoff/nutrec.toml` took 47 min 53 s (42.6 minutes of rows and 5.2 minutes of planted
-faults) and `signoff run signoff/nutrec_vco.toml`, beside it on two cores, 14 min 30 s; the idle-line run of `make
-idle` took 58 minutes at tt, outside CI. The table below gives each run's wall time in the earlier run of commit
-c9348bb, with 312 PSP transistors; the run of e84e8a4 was not broken down by bench:
+is the evaluation of 323 PSP transistors (311 in the receiver and 12 in the bench's loads). In the clean-clone run
+of 509f4ab, `.ci/run` took 48 min in all, `signoff run signoff/nutrec.toml` 44 min 5 s (39.4 minutes of rows and
+4.7 minutes of planted faults) and `signoff run signoff/nutrec_vco.toml`, beside it on two cores, 12 min 33 s. The
+table gives each run's wall time in that run, from the times of its run folder's first and last files:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| cdr16 | 25.0 min | 26.8 min | 24.9 min |
-| cdr8 | 37.8 min | 34.6 min | 39.5 min |
-| cdr20 | 18.7 min | | |
-| cdr16_pwrup | 20.4 min | | |
-| model_lock | 5.4 min | 8.0 min | 4.8 min |
-| vco_tune | 9.5 min | 9.9 min | 7.8 min |
-| vco_run | 3.4 min | 3.5 min | 3.3 min |
-| loop_pm | 1.6 min | 1.5 min | 1.9 min |
-| lockdet_flow | 1.6 min | | |
+| cdr16 | 17.0 min | 21.4 min | 15.4 min |
+| cdr8 | 23.4 min | 23.1 min | 23.9 min |
+| cdr20 | 14.5 min | | |
+| cdr16_pwrup | 17.6 min | | |
+| model_lock | 5.3 min | 8.7 min | 3.4 min |
+| vco_tune | 6.3 min | 6.2 min | 6.0 min |
+| vco_run | 2.0 min | 1.9 min | 1.9 min |
+| enable | 3.6 min | 3.4 min | 3.6 min |
+| preset_stress | 1.6 min | 1.6 min, 1.8 min at 1.32 V | 1.7 min |
+| loop_pm | 1.5 min | 1.4 min | 1.4 min |
 
-The budget of 25 minutes a run is missed by cdr8 at every corner and by cdr16 at ss. It is listed in
-`signoff/pending` with the three attempts made (Design failures, Whole-receiver run time).
+Every run stayed within the budget of 25 minutes in this run, cdr8 at ff with 1.1 minutes to spare. In the run of
+commit c9348bb on another machine cdr8 took 34.6 to 39.5 minutes and cdr16 at ss 26.8, so the budget stays listed in
+`signoff/pending` with the three attempts made (Design failures, Whole-receiver run time). The idle-line run of
+`make idle` took 58 minutes at tt, outside CI, on an earlier circuit.
 
 ## Running it
 
