@@ -76,15 +76,13 @@ preset_stress rows, which stay listed in `signoff/pending`.
 | power_16m_stretch (uW, stretch) | at most 40 | 52.6 | | | missed |
 
 The lock detector's rows were met in the same run: no bench failure, no unknown output after reset, setup and hold
-slack of 0.718 and 0.139 ns, and no routing, antenna or DRC violation. `signoff run signoff/nutrec_vco.toml` ended
-SIGNOFF PASS. cdr8 locks in 44.2, 40.2 and 49.3 symbols, cdr20 at tt in 134.7 and cdr16_pwrup at tt in 150.9. The
+slack of 0.718 and 0.139 ns, and no routing, antenna or DRC violation. cdr8 locks in 44.2, 40.2 and 49.3 symbols, cdr20 at tt in 134.7 and cdr16_pwrup at tt in 150.9. The
 lock at 16 Mbit/s, ss, takes 144.3 symbols against 70.4 with the fixed pump, because the new pump gives 1.07 uA
 there against 1.85. The whole receiver holds 311 PSP transistors.
 
 preset_stress is missed only where the supply is 1.32 V, by 9 to 11 mV. There a logic edge pushes the nodes it
-drives past a rail for under a nanosecond: x as its clamp lets go (ff), and the run enable from the bias's run gate
-(ss at 1.32 V). The kick node va, which went 0.9 V under VSS at every enable, stays within 13 mV of it (datasheet,
-Device voltages).
+drives more than 5 mV past a rail for under a nanosecond: x as its clamp lets go (ff), and the run enable from the
+bias's run gate (ss at 1.32 V). The kick node va stays within 13 mV of VSS (datasheet, Device voltages).
 
 power_up_en_high counts bit errors after a supply ramp with EN tied to VDD. With EN tied high the lock detector gets
 no clear, so LOCK is undefined until the first symbol with a pump request. In this deck the logic bridge's fixed
