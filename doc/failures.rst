@@ -493,8 +493,8 @@ Pull-up start after EN falls
 Kick capacitor on the run enable's rise
    The kick capacitor hung from en_b, so en_b's fall as the run enable rose drove va
    0.76 to 0.90 V under VSS, where only XMna's drain junction held it, and va came back
-   by leakage over microseconds. XMpa then held 2.07 to 2.22 V and XMta up to 1.62 V
-   (preset_stress at ff and at ss, 1.32 V, -40 C). An NMOS clamp on va alone left the
+   by leakage over microseconds. XMpa then held 2.04 to 2.19 V and XMta up to 1.63 V
+   (preset_stress at tt, ff and ss at 1.32 V, -40 C). An NMOS clamp on va alone left the
    edge itself at -0.4 to -0.5 V. The capacitor now has its own driver, which falls
    through a long device on a static gate in 50 to 80 ns while the clamp on EN holds va
    within 13 mV of VSS. Two cuts of that driver failed: a 10 um long switch coupled its
