@@ -138,7 +138,8 @@ with the same views, unless the row names another run.
      - Tolerances chosen against a reltol 1e-4, trtol 1 reference, fewer transistors in the detector and
        sampler, and the drawn VCO's configuration run beside the receiver's.
      - In the ``.ci/run`` of c9348bb (52.0 minutes in all) cdr8 took 34.6 to 39.5 minutes and cdr16 24.9 to
-       26.8 minutes, against 25. Still missed after three attempts, listed as run_time in signoff/pending.
+       26.8 minutes, against 25. In the clean-clone ``.ci/run`` of 509f4ab (48 minutes in all, on a
+       different machine) cdr8 took at most 23.9 minutes and cdr16 21.4 (README, Run time). Met.
    * - L3
      - After lock the recovered clock settles with a time constant near R C1 (about 46 symbols), so the sampling
        point moves from 0.59 to 0.51 UI within the counted window, and a figure at flag + 32 alone hides it.
